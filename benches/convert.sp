@@ -1,0 +1,132 @@
+convert: the whole macro converts one 25 ns interval with 64 samples
+* The analog macro (cells/daprsa.spice) on transistors, the sampler the kit's
+* static sky130_fd_sc_hd__dfxtp_1, and the conversion logic (rtl/daprsa_core.sv)
+* in ngspice's d_cosim with Icarus. The code bits reach the oscillator
+* through kit buffers. Figures (benches/convert_post.py after the run):
+* err = |N_Y/N_DCO - tau/T|, ratio, taut (cktau's duty over the whole CK_IN
+* periods of the counting window), ny, ndco, and power_mw of vdda alone.
+*
+* Sequence: arm 20-50 ns; START 100 ns; STOP 125 ns; hold settles 300 ns;
+* the logic's resets are released while the oscillator is stopped
+* (por_n at 10 ns, rst_n at 420 ns); en_cnt and the oscillator's en at
+* 450 ns; 64 samples; done.
+.include cells/daprsa.spice
+
+* analog supply, measured alone
+vdd vdda 0 {vdd}
+* digital supply: drivers, sampler, code buffers
+vdd_d vccd 0 {vdd}
+* 10 uA into the bias diode, from its own supply
+vdd_i vddi 0 {vdd}
+iref vddi iref 10u
+* 0.2 V reference through 1 kOhm
+vref_s vref_s 0 0.2
+rref vref_s vref 1k
+
+* CK_IN, 100 MHz, 100 ps edges, into two equal kit inverters (one a line)
+vck_s ck_s 0 pulse({vdd} 0 0 100p 100p 4.9n 10n)
+xdcka ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
+xdckb ck_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
+
+* arm, START, STOP: 100 ps edges into kit inverters (the sources are inverted)
+varm_s arm_s 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 50n 0 50.1n {vdd})
+xdarm arm_s 0 0 vccd vccd arm sky130_fd_sc_hd__inv_2
+vstart_s start_s 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 110n 0 110.1n {vdd})
+xdstart start_s 0 0 vccd vccd start sky130_fd_sc_hd__inv_2
+vstop_s stop_s 0 pwl(0 {vdd} 125n {vdd} 125.1n 0 135n 0 135.1n {vdd})
+xdstop stop_s 0 0 vccd vccd stop sky130_fd_sc_hd__inv_2
+
+* trim code 0, static, through kit inverters: the lowest TAC gain keeps
+* 25 ns well inside one clock period at every corner (tau/T about 0.25-0.45),
+* so cktau's pulses stay whole; err does not depend on the code
+vthi thi 0 {vdd}
+xdt0 thi 0 0 vccd vccd trim0 sky130_fd_sc_hd__inv_2
+xdt1 thi 0 0 vccd vccd trim1 sky130_fd_sc_hd__inv_2
+xdt2 thi 0 0 vccd vccd trim2 sky130_fd_sc_hd__inv_2
+xdt3 thi 0 0 vccd vccd trim3 sky130_fd_sc_hd__inv_2
+xdt4 thi 0 0 vccd vccd trim4 sky130_fd_sc_hd__inv_2
+
+* oscillator enable at 450 ns through a kit inverter
+ven_s en_s 0 pwl(0 {vdd} 450n {vdd} 450.1n 0)
+xden en_s 0 0 vccd vccd en sky130_fd_sc_hd__inv_2
+
+* the macro
+xdut start stop arm trim0 trim1 trim2 trim3 trim4 ck_a ck_b en code0 code1 code2 code3
++ iref vref cktau ckdco vtac vb vdda 0 daprsa
+
+* the sampler: the kit's static flop, on the digital supply
+xsmp ckdco cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
+
+* ---- conversion logic in d_cosim (rtl/cosim/daprsa_cosim.sv) ----
+* resets and count enable from the bench, as the control logic will give them
+vpor_s por_a 0 pwl(0 0 10n 0 10.1n {vdd})
+vrst_s rst_a 0 pwl(0 0 420n 0 420.1n {vdd})
+vcnt_s cnt_a 0 pwl(0 0 450n 0 450.1n {vdd})
+* nsamp = 64
+vns_hi ns_hi 0 {vdd}
+vns_lo ns_lo 0 0
+* d_cosim takes the ports in declaration order, each vector MSB first
+* (rtl/cosim/daprsa_cosim.sv): din = {nsamp[14:0], sample, en_cnt, rst_n,
+* por_n, ckdco}; dcnt = {n_dco, n_y}; dctl = {done, code}.
+abr_in [ns_lo ns_lo ns_lo ns_lo ns_lo ns_lo ns_lo ns_lo ns_hi ns_lo ns_lo ns_lo ns_lo ns_lo ns_lo
++ q cnt_a rst_a por_a ckdco]
++ [d_ns14 d_ns13 d_ns12 d_ns11 d_ns10 d_ns9 d_ns8 d_ns7 d_ns6 d_ns5 d_ns4 d_ns3 d_ns2 d_ns1 d_ns0
++ d_q d_cnt d_rst d_por d_ck] bridge_in
+.model bridge_in adc_bridge in_low=0.7 in_high=0.9 rise_delay=1p fall_delay=1p
+alogic [d_ns14 d_ns13 d_ns12 d_ns11 d_ns10 d_ns9 d_ns8 d_ns7 d_ns6 d_ns5 d_ns4 d_ns3 d_ns2 d_ns1 d_ns0
++ d_q d_cnt d_rst d_por d_ck]
++ [d_n14 d_n13 d_n12 d_n11 d_n10 d_n9 d_n8 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
++  d_y14 d_y13 d_y12 d_y11 d_y10 d_y9 d_y8 d_y7 d_y6 d_y5 d_y4 d_y3 d_y2 d_y1 d_y0
++  d_done d_c3 d_c2 d_c1 d_c0] logic
+.model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/daprsa_cosim.vvp"]
+abr_out [d_n14 d_n13 d_n12 d_n11 d_n10 d_n9 d_n8 d_n7 d_n6 d_n5 d_n4 d_n3 d_n2 d_n1 d_n0
++  d_y14 d_y13 d_y12 d_y11 d_y10 d_y9 d_y8 d_y7 d_y6 d_y5 d_y4 d_y3 d_y2 d_y1 d_y0
++  d_done d_c3 d_c2 d_c1 d_c0]
++ [n14 n13 n12 n11 n10 n9 n8 n7 n6 n5 n4 n3 n2 n1 n0
++  y14 y13 y12 y11 y10 y9 y8 y7 y6 y5 y4 y3 y2 y1 y0 done cl3 cl2 cl1 cl0] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+* code bits to the oscillator through kit buffers
+xbc0 cl0 0 0 vccd vccd code0 sky130_fd_sc_hd__buf_1
+xbc1 cl1 0 0 vccd vccd code1 sky130_fd_sc_hd__buf_1
+xbc2 cl2 0 0 vccd vccd code2 sky130_fd_sc_hd__buf_1
+xbc3 cl3 0 0 vccd vccd code3 sky130_fd_sc_hd__buf_1
+
+* 64 samples end by about 1.5 us at tt and 1.8 us at ss_cold; the run
+* stops once done has risen (stop when), 2.4 us is the bound
+* reltol 3e-3: 1.4x faster than the default on the whole macro
+.option reltol=3e-3
+.tran 0.1n 2.4u
+.control
+set num_threads=1
+stop when v(done) gt 1.0
+save v(cktau) v(done) v(vdda) i(vdd) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7)
++ v(y8) v(y9) v(y10) v(y11) v(y12) v(y13) v(y14) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5)
++ v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14)
+run
+let last = length(time) - 1
+let vsup = v(vdda)[last]
+let h = 0.9
+let cnt_ny = 0
+let cnt_ndco = 0
+let cnt_ny = cnt_ny + 1 * (v(y0)[last] gt h) + 2 * (v(y1)[last] gt h) + 4 * (v(y2)[last] gt h)
+let cnt_ny = cnt_ny + 8 * (v(y3)[last] gt h) + 16 * (v(y4)[last] gt h) + 32 * (v(y5)[last] gt h)
+let cnt_ny = cnt_ny + 64 * (v(y6)[last] gt h) + 128 * (v(y7)[last] gt h) + 256 * (v(y8)[last] gt h)
+let cnt_ny = cnt_ny + 512 * (v(y9)[last] gt h) + 1024 * (v(y10)[last] gt h) + 2048 * (v(y11)[last] gt h)
+let cnt_ny = cnt_ny + 4096 * (v(y12)[last] gt h) + 8192 * (v(y13)[last] gt h) + 16384 * (v(y14)[last] gt h)
+let cnt_ndco = cnt_ndco + 1 * (v(n0)[last] gt h) + 2 * (v(n1)[last] gt h) + 4 * (v(n2)[last] gt h)
+let cnt_ndco = cnt_ndco + 8 * (v(n3)[last] gt h) + 16 * (v(n4)[last] gt h) + 32 * (v(n5)[last] gt h)
+let cnt_ndco = cnt_ndco + 64 * (v(n6)[last] gt h) + 128 * (v(n7)[last] gt h) + 256 * (v(n8)[last] gt h)
+let cnt_ndco = cnt_ndco + 512 * (v(n9)[last] gt h) + 1024 * (v(n10)[last] gt h) + 2048 * (v(n11)[last] gt h)
+let cnt_ndco = cnt_ndco + 4096 * (v(n12)[last] gt h) + 8192 * (v(n13)[last] gt h) + 16384 * (v(n14)[last] gt h)
+echo "cnt_ny = $&cnt_ny"
+echo "cnt_ndco = $&cnt_ndco"
+echo "vsup = $&vsup"
+echo "t_en = 4.5e-07"
+* power of vdda alone over the conversion: oscillator on, lines clocked
+meas tran tdone when v(done)=0.9 rise=1
+meas tran ivdd avg i(vdd) from=450n to=tdone
+let power_mw = -ivdd * vsup * 1000
+echo "power_mw = $&power_mw"
+wrdata convert_wave.txt v(cktau) v(done)
+.endc
+.end

@@ -1,0 +1,40 @@
+* daprsa: the macro's top level. It only wires the leaf blocks of cells/.
+* The conversion logic (rtl/) and its sampler, a kit dfxtp, sit outside this
+* analog top: cktau and ckdco leave it, code0..3 come back in.
+*
+* Ports:
+*   start stop arm   TAC control edges (0/vdda)
+*   trim0..trim4     TAC current trim code, trim0 the LSB
+*   ck_in_a ck_in_b  the 100 MHz clock, one driver a line (equal loads)
+*   en code0..code3  oscillator enable and period code
+*   iref             10 uA bias input (into a diode nfet)
+*   vref             0.2 V reference: C_H reset level, both lines' V-to-I
+*                    reference and line B's control
+*   cktau            duty-cycle output, tau/T
+*   ckdco            oscillator output (the sampler's clock)
+*   vtac vb          hold node and buffer output (observation only)
+*   vdda vssa        analog supply
+.subckt daprsa start stop arm trim0 trim1 trim2 trim3 trim4 ck_in_a ck_in_b
++ en code0 code1 code2 code3 iref vref cktau ckdco vtac vb vdda vssa
+
+xbias iref vbn vbp vbpc vdda vssa bias
+xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda vssa tac
+xbuf vtac vb vbn vdda vssa buffer
+* line A follows the held voltage, line B sits at the reference
+xla ck_in_a cka vb vref vbn vdda vssa vcdl
+xlb ck_in_b ckb vref vref vbn vdda vssa vcdl
+xcomb cka ckb cktau vdda vssa combiner
+xdco en code0 code1 code2 code3 vbn vbp ckdco vdda vssa dco
+
+* vref decoupling on chip: 1 pF MIM (22 x 22 um) keeps line B's control and
+* the lines' reference quiet against the 1 kOhm source and the clock's kick
+xcref vref vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* estimated wire loads of the top-level nets (about 0.1 fF/um of met2/met3)
+Cw_vb   vb   vssa 20f
+Cw_cka  cka  vssa 8f
+Cw_ckb  ckb  vssa 8f
+Cw_vbn  vbn  vssa 30f
+Cw_vbp  vbp  vssa 20f
+Cw_vref vref vssa 30f
+.ends daprsa

@@ -1,0 +1,6 @@
+"""Short tests of the measurements and searches the project writes."""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))

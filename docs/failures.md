@@ -1,0 +1,84 @@
+# Design failures
+
+Each failure met while building daprsa, its cause and its fix. Figures are
+from schematic runs (`signoff sim`) at the corner named.
+
+## bias
+- **Units off by four.** The first bias gave 2.5 uA per nfet w=2 l=2 and
+  2.7 uA per pfet w=4 l=2, where every other block takes 10 uA from one unit;
+  the oscillator ran about five times slow. Cause: the reference diode was
+  four parallel units. Fix: one w=2 l=2 nfet diode and one w=4 l=2 pfet diode
+  at 10 uA; the TAC's trim unit became w=1 l=18 (I_u = 1/3 uA).
+
+## tac
+- **nfet-only switches compressed vtac near 0.74 V at ss_cold.** An nfet
+  stops passing within a threshold of a 1.62 V gate. Fix: transmission gates.
+- **Standard-pfet halves left a dead zone of 0.6-0.9 V at ss_cold** (24 mV
+  bow at code 31). Fix: lvt pfets with the n-well on the upstream node (bow
+  3.1 mV).
+- **Trim-switch pfet wells on their own group node** forward-biased the
+  charge node's junction when a bit was off, losing I_T above about 0.6 V.
+  Fix: wells on the charge node.
+- **A pfet voltage clamp (gate at vref) leaked at ff_hot** and bent the charge
+  (3.6 mV bow at code 31), and clamped only at 0.93-1.27 V. Fix: a time-out
+  ends the charge instead; the 0.75 V bound on a missing STOP is not met yet
+  (up to 0.94 V at code 31, listed in signoff/pending).
+
+## buffer
+- **Plain nfet-mirror load.** The input pair's drains sat at a diode's Vgs
+  (about 0.72 V): no room for inputs of 0.15-0.2 V, and with the well at
+  vdda no tail headroom at 0.8 V on 1.62 V. Fix: folded cascode with a
+  wide-swing bottom mirror, pair wells at the tail.
+
+## vcdl and combiner
+- **V-to-I pair wells at vdda.** Body effect made the sources follow the gates
+  at a slope under 1: about 26 % of the vctrl swing was lost and the gain
+  followed gm. Fix: wells tied to the sources.
+- **M1's drain into an nfet diode** put M1 in triode at low vctrl at ff_hot.
+  Fix: fold the vref side (Ic = Ik - I2), M1's drain to vssa.
+- **Fixed current as a difference of mirrors of unequal widths:** the
+  narrow-width effect moved it by up to 45 % across corners. Fix: equal-width
+  unit devices in both mirrors.
+- **Combiner on a dfrtp with a pulsed reset:** a 0.3 ns reset cleared the
+  output but not the master latch while ckb was high, so short pulses read as
+  nearly T. Fix: edge-pulse NAND latch, reset pulse also blocking set.
+- **Starved inverter plus restoring inverter as one stage:** rise/fall
+  mismatch added up stage by stage and the 5 ns pulse vanished. Reverted to
+  plain starved inverters.
+- **Crowbar in the starved stages at ff_hot (open).** During a slow input ramp
+  both switches of the next stage conduct over about VDD - Vtn - |Vtp|,
+  widest at ff_hot: the line is 42 % slower there and its gain 1.85 times
+  tt's, so D(0.7)/D(vref) = 1.59 and a stage takes 1.5 ns. Not fixed in this
+  stage; listed in signoff/pending. Next to try: an inverting stage whose
+  starved switches see sharp edges.
+
+## dco
+- **Code bank on the pfet-starved node, switch between unit and node:** at
+  ss_cold the switch took a threshold off the unit's headroom (step 1.62 ns,
+  mean 22.5 ns). Fix: bank on the nfet-starved node.
+- **Pfet switch moved to the supply side:** the unit's source swung every
+  cycle and its gate kicked vbp (P(0) 6.7 -> 9.6 ns at ff_hot). Fix: reverted;
+  a device whose gate is on a bias net keeps its source on the rail.
+
+## logic and benches
+- **A 35-bit d_cosim output port hung the transient.** ngspice's Icarus shim
+  passes at most 32 bits a port. Fix: two output ports (counts, control).
+- **The logic test's por_n started at 0**, so no falling edge fired the
+  asynchronous reset. Fix: start at X, then drive 0.
+- **`.tran` steps capped the time step** (ngspice takes TSTEP as the largest
+  step): 10 ps made `lines_step` take 15 minutes and 1 ns made `droop` take
+  900k steps. Fix: steps chosen per deck (droop 100 ns, checked against 20 ns).
+- **`>` in `.control` is a redirect, not a comparison** (a stray file named
+  `h)` appeared). Fix: `gt`, `lt`.
+- **The stepped-control line run read drifting periods.** After each 0.1 V
+  step line A's period kept moving for about 90 ns (the starving bias settles
+  in tens of ns), so 100 ns steps with a running clock gave no whole-period
+  reading. Fix: the transfer bench reads tau(vctrl) from single edges after a
+  200 ns settle, and reads tau/T through the combiner only on the whole chain
+  with CK_IN running throughout.
+- **The whole macro simulates slowly:** 904 devices (two 76-stage lines are
+  62 % of them), 11 ms a Newton iteration, about 20 time points a ns with
+  the clock running; a 25 ns conversion did not finish in 25 minutes.
+  Fix so far: reltol 3e-3 in the whole-macro decks (1.4x), the run stops at
+  `done`, and the transfer bench keeps its clocked time short. Shorter lines
+  are the real fix (open).
