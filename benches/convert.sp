@@ -4,7 +4,8 @@ convert: the whole macro converts one 25 ns interval with 64 samples
 * in ngspice's d_cosim with Icarus. The code bits reach the oscillator
 * through kit buffers. Figures (benches/convert_post.py after the run):
 * err = |N_Y/N_DCO - tau/T|, ratio, taut (cktau's duty over the whole CK_IN
-* periods of the counting window), ny, ndco, and power_mw of vdda alone.
+* periods of the counting window), ny, ndco, and power_mw of vdda alone;
+* and the order of the TAC's four end-of-charge events (ev_order = 1).
 *
 * Sequence: arm 20-50 ns; START 100 ns; STOP 125 ns; hold settles 300 ns;
 * the logic's resets are released while the oscillator is stopped
@@ -102,6 +103,7 @@ stop when v(done) gt 1.0
 save v(cktau) v(done) v(vdda) i(vdd) v(y0) v(y1) v(y2) v(y3) v(y4) v(y5) v(y6) v(y7)
 + v(y8) v(y9) v(y10) v(y11) v(y12) v(y13) v(y14) v(n0) v(n1) v(n2) v(n3) v(n4) v(n5)
 + v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14)
++ v(xdut.xtac.chg) v(xdut.xtac.gin) v(xdut.xtac.gout) v(xdut.xtac.gtie)
 run
 let last = length(time) - 1
 let vsup = v(vdda)[last]
@@ -127,6 +129,23 @@ meas tran tdone when v(done)=0.9 rise=1
 meas tran ivdd avg i(vdd) from=450n to=tdone
 let power_mw = -ivdd * vsup * 1000
 echo "power_mw = $&power_mw"
+* the TAC's end of charge (R3): after STOP, I_T steered to the dump (chg
+* falls), inner switch opens (gin falls), outer opens (gout falls), middle
+* node tied to vb (gtie rises); times in ns from STOP's source edge
+meas tran ev1 when v(xdut.xtac.chg)=0.9 fall=1 td=125n
+meas tran ev2 when v(xdut.xtac.gin)=0.9 fall=1 td=125n
+meas tran ev3 when v(xdut.xtac.gout)=0.9 fall=1 td=125n
+meas tran ev4 when v(xdut.xtac.gtie)=0.9 rise=1 td=125n
+let ev1_ns = (ev1 - 125n) * 1e9
+let ev2_ns = (ev2 - 125n) * 1e9
+let ev3_ns = (ev3 - 125n) * 1e9
+let ev4_ns = (ev4 - 125n) * 1e9
+let ev_order = (ev1 lt ev2) * (ev2 lt ev3) * (ev3 lt ev4)
+echo "ev1_ns = $&ev1_ns"
+echo "ev2_ns = $&ev2_ns"
+echo "ev3_ns = $&ev3_ns"
+echo "ev4_ns = $&ev4_ns"
+echo "ev_order = $&ev_order"
 wrdata convert_wave.txt v(cktau) v(done)
 .endc
 .end

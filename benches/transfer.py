@@ -330,8 +330,9 @@ def main():
         name = f"chain{rounds}"
         run(deck, os.path.join(work, name), name)
         tw, (ck_tau,) = read_wrdata(os.path.join(work, name, "chain_wave.txt"), 1)
-        for (c, dt), (tp, _) in zip(todo, marks):
-            d, miss = duty_in(tw, ck_tau, vdd, tp + 295e-9, tp + CHAIN_CYCLE - 50e-9)
+        for (c, dt), (tp, t0) in zip(todo, marks):
+            # after the 300 ns hold settles, up to the next cycle's arm
+            d, miss = duty_in(tw, ck_tau, vdd, tp + 295e-9, t0 + CHAIN_CYCLE)
             if dt == 50.0:
                 runs.append(Verified(c, d, miss))
             else:

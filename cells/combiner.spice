@@ -6,7 +6,9 @@
 *        vdda vssa
 *
 * Each input's rising edge makes a short low pulse (NAND of the input and
-* its delayed inverse, about 0.3 ns); the pulses drive a NAND-NAND latch.
+* its delayed inverse, about 0.5 ns through clkdlybuf4s50); the pulses drive
+* a NAND-NAND latch. A 0.16 ns pulse (clkdlybuf4s15) flipped the latch alone
+* but missed sets in the whole chain (docs/failures.md).
 * The reset pulse also blocks the set pulse (a third input of the set
 * NAND), so on coincident or overlapping edges the reset wins and cktau
 * stays low; a set pulse that outlasts a reset pulse sets cktau when the
@@ -18,11 +20,11 @@
 .subckt combiner cka ckb cktau vdda vssa
 * --- reset pulse from cka's rising edge ------------------------------------
 xia cka vssa vssa vdda vdda cka_n sky130_fd_sc_hd__inv_1
-xda cka_n vssa vssa vdda vdda cka_nd sky130_fd_sc_hd__clkdlybuf4s15_1
+xda cka_n vssa vssa vdda vdda cka_nd sky130_fd_sc_hd__clkdlybuf4s50_1
 xpa cka cka_nd vssa vssa vdda vdda rst_n sky130_fd_sc_hd__nand2_1
 * --- set pulse from ckb's rising edge, blocked while rst_n is low ------------
 xib ckb vssa vssa vdda vdda ckb_n sky130_fd_sc_hd__inv_1
-xdb ckb_n vssa vssa vdda vdda ckb_nd sky130_fd_sc_hd__clkdlybuf4s15_1
+xdb ckb_n vssa vssa vdda vdda ckb_nd sky130_fd_sc_hd__clkdlybuf4s50_1
 xpb ckb ckb_nd rst_n vssa vssa vdda vdda set_n sky130_fd_sc_hd__nand3_1
 * --- NAND-NAND latch: q high after set_n, low after rst_n -------------------
 xl1 set_n qn vssa vssa vdda vdda q sky130_fd_sc_hd__nand2_1

@@ -28,12 +28,18 @@
 * M2's drain is folded: a fixed, bias-referenced sink Ik = 10 uA takes I2
 * and, through an nfet cascode, the rest from a pfet diode:
 *   Ic = (Ik - I0/2) - (vctrl - vref)/R_eff,  5 uA at vctrl = vref.
-* The fixed part bounds the curvature D(0.7)/D(vref); the slope is set by
-* R, so the gain goes as C*VDD/R. Delay rises with vctrl. Each stage draws
-* Is = 0.875 Ic on both edges.
+* A second high_po, R3 from that diode to vssa, adds Ir = (VDD - Vsg)/R3
+* (about 2.5 uA at tt) to the diode's current, so the stages draw
+*   Is = k*(Ik - I0/2 + Ir - (vctrl - vref)/R_eff),  k = 0.57.
+* The fixed part bounds the curvature D(0.7)/D(vref) (R5). Ir grows with
+* VDD and with a low R corner, as the swing and the slope do, so the
+* curvature and D(0.7) - D(vref) hold over corners instead of following
+* C*VDD/R alone (then D(0.7)/D(vref) went 1.28 to 1.48 and the slowest
+* corner's ramps killed the clock pulse). Delay rises with vctrl.
 * Static current: 10 (pfet bias leg) + 2 x 5 (pair sources) + 5 (cascode
-* bias) + 5 (Ic) + 4.4 (nfet-side copy) = 34.4 uA; the stages add their
-* nodes' C*VDD*f and the restorers' crowbar current during each ramp.
+* bias) + 7.5 (Ic + Ir) + 4.3 (nfet-side copy) = about 37 uA; the stages
+* add their nodes' C*VDD*f and the restorers' crowbar current during each
+* ramp.
 * Devices: 16 in the bias and V-to-I, 6 a stage (180), 4 in the swaps:
 * 200. Stages are separate instances, so each draws its own mismatch.
 
@@ -45,14 +51,15 @@ XMN s in sn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 * starvers, copies of the line's starving diodes (same L): Is on each edge.
 XMPS sp vp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.81 as=0.81 pd=6.18 ps=6.18
 XMNS sn vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* restorer: the only gate that sees the slow ramp of s; its input (about
-* 5 fF with the switches' drains and the wire) is the stage's timing C.
-* Its size is a power trade: a wider or shorter restorer burns more crowbar
-* current during the ramp, a larger C needs more Is for the same delay.
-* L = 0.5 keeps its crowbar current small during that ramp. The lvt pfet
-* puts its threshold within 5 % of VDD/2 at every corner (0.6 V low with a
-* regular pfet), so a falling and a rising node take nearly the same time
-* and the pulse width drifts little between the polarity swaps.
+* restorer: the only gate that sees the slow ramp of s; its input (with
+* the switches' drains and the wire, a few fF) is the stage's timing C.
+* L = 0.5 keeps its crowbar current during that ramp small (at L = 0.15 it
+* took 700 uW a line at ff_hot); a larger C would need more Is for the
+* same delay. The lvt pfet, w=0.55 against the nfet's 0.42, puts its
+* threshold within 3 % of VDD/2 at every corner (0.91/0.81/1.02 V at
+* tt/ss_cold/ff_hot; a regular pfet leaves it near 0.4*VDD), so a falling
+* and a rising node take nearly the same time and the pulse width drifts
+* little between the polarity swaps.
 XMRP out s vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.5 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XMRN out s vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cw_s s vssa 0.5f $ estimated wire load
@@ -77,9 +84,10 @@ Cw_vcn vcn vssa 2f $ estimated wire load
 * the pair's sources, I0/2 = 5 uA each.
 XMS1 s1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS2 s2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* R between the sources: high_po w=0.35, about 1 kOhm/um, several times
-* the pair's 1/gm, so the gain follows R.
-XRD s1 s2 vdda sky130_fd_pr__res_high_po w=0.35 l=295
+* R between the sources: high_po w=0.35, about 0.9 kOhm/um (165 kOhm),
+* several times the pair's 1/gm, so the slope follows R. Sets the
+* curvature D(0.7)/D(vref) at 1.37-1.42 with R3 below.
+XRD s1 s2 vdda sky130_fd_pr__res_high_po w=0.35 l=180
 * lvt pair, W/L = 10, wells at the sources: near weak inversion at 3-7 uA.
 XM1 vssa vctrl s1 s1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 f vref s2 s2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -92,17 +100,28 @@ Cw_s2 s2 vssa 3f $ estimated wire load
 Cw_f f vssa 2f $ estimated wire load
 
 * --- starving bias lines ------------------------------------------------------
-* pfet diode at Ic, 8/7 of the stage starver: each stage sources
-* Is = 0.875 Ic, which sets D(vref) near 33 ns at tt, so that
-* D(0.7) - D(vref) >= 9 ns at ss_cold.
-XMDP vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=3.2 l=0.5 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* pfet diode at Ic + Ir, 1.75x the stage starver: each stage sources
+* Is = 0.57 (Ic + Ir), about 4.3 uA at vref: D(vref) near 28 ns at tt.
+XMDP vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4.9 l=0.5 ad=1.42 as=1.42 pd=10.38 ps=10.38
+* R3: Ir = vp/R3 = (VDD - Vsg)/R3, about 2.5 uA at tt, also through the
+* diode. Ir rises with VDD, with a low R corner and at low thresholds, so
+* the fixed part of the starving current, Ik - I0/2 + Ir, follows the
+* (VDD-scaled) swing and the pair's 1/R: the curvature x = dI/I and the
+* delay's VDD factor hold over corners (D(0.7)/D(vref) 1.42/1.37/1.37 at
+* tt/ss_cold/ff_hot; without R3 it went 1.28 to 1.48, and D(0.7) - D(vref)
+* 8.5 to 16.5 ns). Same high_po as R, so both track. Ir also carries the
+* diode's threshold (lower Vsg, more Ir): a second-order term, one device
+* whose mismatch moves D(vref) by about 0.1 %.
+XR3 vp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=420
 * nfet side: a pfet copy of Is into an nfet diode like the stage's starver.
 XMCP vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.81 as=0.81 pd=6.18 ps=6.18
 XMDN vn vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decoupling of vp and vn, 0.45 pF each (15 x 15 um MIM): holds them
-* against the stages' kick-back; settles in about 10 ns with the diodes.
+* decoupling of vp, 0.45 pF (15 x 15 um MIM): holds it against the
+* stages' kick-back; settles in about 10 ns with the diode. vn is held by
+* the 30 nfet starvers' own gate capacitance to vssa (about 0.1 pF) and
+* its diode: its starvers' drains swing little (the switches sit between
+* them and the node), so it needs no MIM of its own.
 XCP vdda vp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XCN vn vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 Cw_vn vn vssa 20f $ estimated wire load
 Cw_vp vp vssa 20f $ estimated wire load
 

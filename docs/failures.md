@@ -82,3 +82,10 @@ from schematic runs (`signoff sim`) at the corner named.
   Fix so far: reltol 3e-3 in the whole-macro decks (1.4x), the run stops at
   `done`, and the transfer bench keeps its clocked time short. Shorter lines
   are the real fix (open).
+- **The combiner's set pulse was too short in the whole chain.** Alone it
+  passed every pulse width, but in the chain at tt its 0.16 ns set pulse
+  (clkdlybuf4s15) lifted the latch's q only to 0.9 V: cktau stayed low for
+  whole conversions at a steady tau of 3.9 ns (reltol 3e-3), and missed one
+  set in five at reltol 1e-3. Fix: clkdlybuf4s50 (about 0.5 ns pulses); the
+  same chain then set on every edge. At ss_cold a 0.3 ns pulse does not pass
+  with either delay (tau/T >= 0.1 in use, so the 2 ns point is not hit).
