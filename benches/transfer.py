@@ -35,7 +35,7 @@ sys.path.insert(0, HERE)
 ROOT = os.path.dirname(HERE)
 
 from trimsearch import (TARGET, LineCurve, TacFit, Verified, decide,  # noqa: E402
-                        neighbour, predictor, sar_search)
+                        neighbour, next_codes, predictor, sar_search)
 from waveform import MeasureError, crossings, duty_whole_periods, read_wrdata  # noqa: E402
 
 T_CK = 10e-9          # CK_IN period
@@ -45,6 +45,7 @@ TAC_DTS = (5.0, 45.0)
 STEP_V = [0.2, 0.3, 0.45, 0.6, 0.7, 0.8]   # line A's control steps, V
 CHAIN_CYCLE = 430e-9  # arm, START, STOP <= 50 ns, 300 ns hold, 4 periods read
 RELTOL = 3e-3         # 1.4x faster than 1e-3 on the whole macro
+MAX_ROUNDS = 4        # whole-chain runs at most
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -321,11 +322,14 @@ def main():
     nb = neighbour(code, pred)
 
     # 3: whole chain: the chosen code and its neighbour at 50 ns, the chosen
-    # code at 2 ns; more codes only if the readings move the choice
+    # code at 2 ns. The chain reads tau/T through the combiner with the clock
+    # running, a little above the single-edge prediction: the next round
+    # searches the prediction corrected by that offset, until the codes it
+    # names have been run; the last round adds the 2 ns reading if needed.
     runs, twos, rounds = [], {}, 0
     todo = [(code, 50.0), (nb, 50.0), (code, 2.0)]
     best = None
-    while todo and rounds < 3:
+    while todo and rounds < MAX_ROUNDS:
         deck, marks = deck_chain(header, netlist, vdd, todo)
         name = f"chain{rounds}"
         run(deck, os.path.join(work, name), name)
@@ -337,18 +341,22 @@ def main():
                 runs.append(Verified(c, d, miss))
             else:
                 twos[c] = d
-        best, nxt = decide(runs)
-        todo = []
-        if nxt is not None:
-            todo.append((nxt, 50.0))
-        if best is not None and best not in twos:
-            todo.append((best, 2.0))
         rounds += 1
+        more = next_codes(runs, pred)
+        todo = [(c, 50.0) for c in more]
+        if more and more[0] not in twos:
+            todo.append((more[0], 2.0))
+        if not todo:
+            best, _ = decide(runs)
+            if best is not None and best not in twos:
+                todo = [(best, 2.0)]
+    best, _ = decide(runs)
     if best is None:
         raise SystemExit("transfer: every verified code wrapped; no trim code")
     final = next(r for r in runs if r.code == best)
     if twos.get(best) is None:
-        raise SystemExit(f"transfer: no tau/T reading at 2 ns for code {best}")
+        raise SystemExit(f"transfer: no tau/T reading at 2 ns for code {best} "
+                         f"after {rounds} chain runs")
 
     print(f"trim_code = {best}")
     print(f"taut_50ns = {final.taut50:.4f}")

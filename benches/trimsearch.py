@@ -244,3 +244,30 @@ def decide(runs, target=TARGET, ncodes=NCODES):
     if nxt < 0 or nxt in tried:
         return best.code, None
     return best.code, nxt
+
+
+def chain_offset(runs, pred):
+    """Median of (whole-chain reading - block prediction) over the trusted
+    runs: what the combiner and the running clock add to the single-edge
+    prediction. None when no run is trusted."""
+    bad = wrapped_codes(runs)
+    diffs = sorted(r.taut50 - pred(r.code) for r in runs if r.code not in bad)
+    if not diffs:
+        return None
+    n = len(diffs)
+    return diffs[n // 2] if n % 2 else 0.5 * (diffs[n // 2 - 1] + diffs[n // 2])
+
+
+def next_codes(runs, pred, target=TARGET, ncodes=NCODES):
+    """Codes still to run at 50 ns: the search on the prediction corrected by
+    the chain's offset, and its neighbour across the target, less those run
+    already. With no trusted run, one code below the lowest tried."""
+    tried = {r.code for r in runs}
+    off = chain_offset(runs, pred)
+    if off is None:
+        nxt = min(tried) - 1
+        return [nxt] if nxt >= 0 and nxt not in tried else []
+    corrected = lambda c: pred(c) + off
+    c = sar_search(corrected, target)
+    n = neighbour(c, corrected, target, ncodes)
+    return [x for x in (c, n) if x not in tried]

@@ -36,7 +36,7 @@ def square(t, edges):
     return v
 
 
-def fake(monkeypatch, tmp_path, gain=1.0, wrap_at=None):
+def fake(monkeypatch, tmp_path, gain=1.0, wrap_at=None, chain_shift=0.0):
     captured = {}
     real_chain = transfer.deck_chain
 
@@ -69,7 +69,7 @@ def fake(monkeypatch, tmp_path, gain=1.0, wrap_at=None):
         t = np.arange(0, len(cycles) * cyc, 50e-12)
         v = np.zeros_like(t)
         for (c, dt), (tp, t0) in zip(cycles, marks):
-            d = (tau_true(vb_true(c, dt, gain)) / T) % 1.0
+            d = (tau_true(vb_true(c, dt, gain)) / T + chain_shift) % 1.0
             if wrap_at is not None and c >= wrap_at and dt == 50.0:
                 d = 0.05
             m = (t >= t0) & (t < t0 + cyc)
@@ -131,3 +131,17 @@ def test_mismatch_sample_is_refused_plainly(monkeypatch, tmp_path):
     with pytest.raises(SystemExit) as exc:
         transfer.main()
     assert "not run" in str(exc.value)
+
+
+def test_chain_reading_above_the_prediction(monkeypatch, tmp_path, capsys):
+    # the combiner and the running clock add 0.9 ns: the verification must
+    # move the code down by about four steps, and still read 2 ns there
+    fake(monkeypatch, tmp_path, chain_shift=0.09)
+    transfer.main()
+    f = figures(capsys)
+    code = int(f["trim_code"])
+    err = lambda c: abs(tau_true(vb_true(c, 50.0, 1.0)) / T + 0.09 - 0.85)
+    assert err(code) <= min(err(c) for c in range(32)) + 0.005
+    assert f["taut_50ns"] == pytest.approx(0.85, abs=0.02)
+    assert f["taut_2ns"] == pytest.approx(tau_true(vb_true(code, 2.0, 1.0)) / T + 0.09, abs=6e-3)
+    assert f["chain_rounds"] <= 3

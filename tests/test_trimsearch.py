@@ -113,3 +113,22 @@ def test_decide_extends_one_side():
     assert decide([Verified(10, 0.95), Verified(11, 0.97)]) == (10, 9)
     with pytest.raises(SearchError):
         decide([])
+
+
+def test_chain_offset_and_next_codes():
+    from trimsearch import chain_offset, next_codes
+    pred = lambda c: 0.5 + 0.02 * c          # 0.85 at 17.5
+    # the chain reads 0.09 above the prediction: the next search lands lower
+    runs = [Verified(17, pred(17) + 0.09), Verified(18, pred(18) + 0.09)]
+    assert chain_offset(runs, pred) == pytest.approx(0.09)
+    assert sorted(next_codes(runs, pred)) == [13, 14]
+    # readings below the prediction push the search up
+    runs = [Verified(17, pred(17) - 0.06), Verified(18, pred(18) - 0.06)]
+    assert sorted(next_codes(runs, pred)) == [20, 21]
+    # codes already run are not run again: the search has converged
+    runs = [Verified(17, pred(17)), Verified(18, pred(18))]
+    assert next_codes(runs, pred) == []
+    # wrapped readings are not trusted: step below the lowest code tried
+    runs = [Verified(17, 0.05, missing=3), Verified(18, None)]
+    assert chain_offset(runs, pred) is None
+    assert next_codes(runs, pred) == [16]

@@ -1,5 +1,5 @@
-vcdl2_edges: one delay line, vctrl stepped 0.2 .. 0.8 V, single edges, then a 100 MHz clock
-* bias + one vcdl2 loaded by the combiner's input gates (kit inv_1 and one
+vcdl_edges: one delay line, vctrl stepped 0.2 .. 0.8 V, single edges, then a 100 MHz clock
+* bias + one vcdl loaded by the combiner's input gates (kit inv_1 and one
 * nand2_1 input). vctrl steps by 0.1 V every 340 ns through 1 kOhm; in each
 * step the clock is idle for 200 ns (vp, vn settle), then the line's input
 * rises once and falls 70 ns later: D(v) for each edge, with few switching
@@ -31,7 +31,7 @@ vck1 ckm 0 pwl(
 + 2310.1n {vdd} )
 vck2 ck ckm pulse(0 {-vdd} 2480n 100p 100p 4.9n 10n)
 xin ck 0 0 vdda vdda in sky130_fd_sc_hd__inv_2
-xl in out vctrl vref vbn vddl 0 vcdl2
+xl in out vctrl vref vbn vddl 0 vcdl
 * load: the combiner's input gates (inv_1 and a nand2_1 input)
 xld1 out 0 0 vdda vdda ld1 sky130_fd_sc_hd__inv_1
 xld2 out vdda 0 0 vdda vdda ld2 sky130_fd_sc_hd__nand2_1

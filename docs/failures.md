@@ -45,12 +45,29 @@ from schematic runs (`signoff sim`) at the corner named.
 - **Starved inverter plus restoring inverter as one stage:** rise/fall
   mismatch added up stage by stage and the 5 ns pulse vanished. Reverted to
   plain starved inverters.
-- **Crowbar in the starved stages at ff_hot (open).** During a slow input ramp
-  both switches of the next stage conduct over about VDD - Vtn - |Vtp|,
-  widest at ff_hot: the line is 42 % slower there and its gain 1.85 times
-  tt's, so D(0.7)/D(vref) = 1.59 and a stage takes 1.5 ns. Not fixed in this
-  stage; listed in signoff/pending. Next to try: an inverting stage whose
-  starved switches see sharp edges.
+- **Crowbar in the starved stages at ff_hot.** During a slow input ramp both
+  switches of the next starved stage conduct over about VDD - Vtn - |Vtp|,
+  widest at ff_hot: the first line (76 plain starved inverters) was 42 %
+  slower there and its gain 1.85 times tt's, so D(0.7)/D(vref) = 1.59 and a
+  stage took 1.5 ns; it was also slow to simulate (279 devices a line, 62 %
+  of the macro). Fix: the second cut, 30 stages, each a starved inverter and
+  a restoring inverter (only the restorer sees the slow ramp), with two plain
+  inverters that swap the edge polarity so that rise/fall mismatch cancels.
+- **Second cut, regular-pfet restorer:** it switched near 0.74 V at 1.8 V, so
+  falling starved nodes were about 45 % slower and the clock pulse died at
+  tt. Fix: lvt pfet in the restorer (threshold within 3 % of VDD/2).
+- **Second cut, restorers at L = 0.15** drew about 705 uW a line at ff_hot in
+  crowbar current. Fix: L = 0.5.
+- **Second cut, a w=1 half unit** sank 20 % less than half of the w=2 unit
+  (narrow-width effect), cutting curvature and gain (dd 7.9 ns at tt). Fix:
+  keep the full w=2 unit.
+- **Second cut without R3:** with the fixed bias-referenced current alone,
+  D(0.7)/D(vref) ran 1.28 to 1.48 and dd 8.5 to 16.5 ns over corners, and no
+  line length fitted every corner. Fix: a res_high_po from the starving diode
+  to vssa adds a current that follows VDD and the resistor corner: ratio
+  1.37-1.42 and dd 10.8-11.9 ns at every corner (benches/blocks/vcdl_edges).
+  The line's gain now spreads -9 %/-1 % over corners, narrower than the
+  plan's -25 %/+15 %; the stage delay at 0.8 V is 1.5 ns (budget 1 ns).
 
 ## dco
 - **Code bank on the pfet-starved node, switch between unit and node:** at
@@ -76,12 +93,15 @@ from schematic runs (`signoff sim`) at the corner named.
   reading. Fix: the transfer bench reads tau(vctrl) from single edges after a
   200 ns settle, and reads tau/T through the combiner only on the whole chain
   with CK_IN running throughout.
-- **The whole macro simulates slowly:** 904 devices (two 76-stage lines are
+- **The whole macro simulated slowly:** 904 devices (two 76-stage lines were
   62 % of them), 11 ms a Newton iteration, about 20 time points a ns with
-  the clock running; a 25 ns conversion did not finish in 25 minutes.
-  Fix so far: reltol 3e-3 in the whole-macro decks (1.4x), the run stops at
-  `done`, and the transfer bench keeps its clocked time short. Shorter lines
-  are the real fix (open).
+  the clock running; a 25 ns conversion did not finish in 25 minutes. Fix:
+  reltol 3e-3 in the whole-macro decks (1.4x), the run stops at `done`, the
+  transfer bench keeps its clocked time short, and the second-cut lines
+  have 200 devices each.
+- **A 1 ns or 0.5 ns largest step gave false line delays** (30 % off, flat
+  against vctrl: the starved ramps were stepped over). Fix: 0.1 ns wherever a
+  line runs, checked against 20 ps (within 1.5 %).
 - **The combiner's set pulse was too short in the whole chain.** Alone it
   passed every pulse width, but in the chain at tt its 0.16 ns set pulse
   (clkdlybuf4s15) lifted the latch's q only to 0.9 V: cktau stayed low for
