@@ -38,7 +38,46 @@ estimated wire loads), none from an extracted layout or the model.
 
 ## Results
 
-RESULTS_TABLE
+Every figure here is from the **schematic** (ngspice on the cells' SPICE,
+sky130 models, junction areas and estimated wire loads); none is from an
+extracted layout or the model. They come from one CI run of `.ci/run` on a
+clean clone of commit c91dc33 (2026-12-20, 8 cores): `signoff run
+signoff/daprsa.toml` gave **SIGNOFF OPEN** (every failure is on the pending
+list), 9 of 20 rows met, the planted fault caught; `.ci/run` took 34
+minutes (the spec check 32 of them).
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| taut_50ns: tau/T at 50 ns after trim (trim code) | 0.80-0.90 | 0.845 (16) | 0.840 (26) | 0.834 (14) | met on the schematic; extracted pending |
+| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.154 | 0.220 | 0.131 | met on the schematic; extracted pending |
+| taut_50ns/2ns_mismatch (10 seeds) | as above | not run | | | pending (stage 2) |
+| droop: hold droop over 300 us at 105 C | <= 5 mV | 0.507 | 0.449 | 0.580 | met on the schematic (stretch 1 mV too) |
+| buffer_pm: phase margin, real load | >= 55 deg | 85.8 | 88.9 | 82.9 | met on the schematic |
+| osc_span: period span over 16 codes | >= 10 ns | 18.9 | 23.2 | 16.6 | met |
+| osc_startup: first full edge after en | <= 100 ns | 23.5 | 29.4 | 20.3 | met |
+| convert_typical / convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns | <= 0.2 T | 0.055 | 0.048 | 0.053 | met |
+| power of vdda during a conversion | <= 1.1 mW (tt) | 0.528 | (0.359) | (0.858) | met |
+| inl, model_agreement, sigma_25ns | | | | | model not built (stage 3) |
+| logic_bench, logic_reset, flow rows | | | | | not built (stage 3) |
+
+The conversions behind `convert` (trim code 0, 25 ns, 64 samples):
+N_Y/N_DCO = 20/64, 18/64, 21/64 against tau/T = 0.258, 0.233, 0.275 from
+cktau's duty over 90-111 whole clock periods (tt, ss_cold, ff_hot); N_DCO is
+64 at every corner. The TAC's end of charge runs in order at tt: I_T to the
+dump 10.02 ns after STOP, inner switch open 10.28, outer open 10.72, middle
+node to vb 10.82.
+
+Other figures of the same run: the oscillator's shortest period 6.87 / 8.73
+/ 6.25 ns and mean 16.4 / 20.5 / 14.6 ns; the line's D(0.7 V)/D(vref)
+1.42 / 1.37 / 1.37; the buffer's unity-gain frequency 9.2 / 8.8 / 10.0 MHz
+(tt / ss_cold / ff_hot). `tau0_t` in the transfer bench (0.110 / 0.144 /
+0.068) is the block runs' prediction at 0 ns, without the chain's offset
+(the whole chain reads about 0.04-0.09 T above the single-edge prediction);
+a straight line through the chain's 2 and 50 ns readings gives
+0.125 / 0.194 / 0.101.
+
+`make convert` on a clean clone took 18 minutes and printed
+N_Y/N_DCO = 20/64 = 0.3125 against tau/T = 0.2578 (error 0.055 T).
 
 ## Use
 
@@ -47,9 +86,10 @@ open analog tools: ngspice with its Icarus bridge, Icarus Verilog, the
 sky130A kit under `$PDK_ROOT`, and `signoff`):
 
     make convert    # one conversion at typical: 25 ns, 64 samples;
-                    # prints N_Y/N_DCO against tau/T (about 20 minutes)
+                    # prints N_Y/N_DCO against tau/T (18 minutes here)
     make test       # the short tests, the logic's tests, then
                     # signoff run on every configuration in signoff/
+                    # (34 minutes on 8 cores)
 
 `signoff` is the project's sign-off tool and the project needs it: it runs
 the benches at every corner and holds each figure to the specification's
