@@ -99,7 +99,7 @@ signed off; SIGNOFF OPEN means that everything that failed is listed in
 `.ci/run` runs `make test` and prints that list.
 
 Other targets: `make block BENCH=tac_tran CORNER=ss_cold` runs one block
-bench of `benches/blocks/` (bias_dc, tac_tran, lines_step, buffer_tran);
+bench of `benches/blocks/` (bias_dc, tac_tran, vcdl_edges, lines_step, buffer_tran);
 `make -C rtl test` the logic's Icarus tests; `make unit` the Python tests.
 
 ## Layout of the repository
