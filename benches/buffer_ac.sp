@@ -11,7 +11,9 @@ vrefs vrefs 0 0.2
 rref vrefs vref 1k
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * input: the hold node's voltage
-vinp inp 0 dc 0.45
+* the input level through 1 kOhm, as vtac reaches the buffer from its source
+vinp inps 0 dc 0.45
+rinp inps inp 1k
 * the op-amp alone: signoff brings in the cells a deck instantiates, and
 * buffer_ota sits in the buffer's file beside the unity-gain wrapper
 .include cells/buffer.spice

@@ -15,11 +15,14 @@ vrefs vrefs 0 0.2
 rref vrefs vref 1k
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * trim code 16, near mid-range
-vt4 trim4 0 {vdd}
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
+* trim code 16 (trim4 high), static levels through kit inverters
+vthi thi 0 {vdd}
+vtlo tlo 0 0
+xdt4 tlo 0 0 vdda vdda trim4 sky130_fd_sc_hd__inv_1
+xdt0 thi 0 0 vdda vdda trim0 sky130_fd_sc_hd__inv_1
+xdt1 thi 0 0 vdda vdda trim1 sky130_fd_sc_hd__inv_1
+xdt2 thi 0 0 vdda vdda trim2 sky130_fd_sc_hd__inv_1
+xdt3 thi 0 0 vdda vdda trim3 sky130_fd_sc_hd__inv_1
 * START, STOP and arm: 100 ps edges into kit inverters (sources inverted)
 *   arm  0-0.2 us, 302.5-302.7 us, 604-604.2 us
 *   START 1.2 us, 602.7 us, 605.2 us; STOP 2 ns, 2 ns and 50 ns later

@@ -76,6 +76,12 @@ Other figures of the same run: the oscillator's shortest period 6.87 / 8.73
 a straight line through the chain's 2 and 50 ns readings gives
 0.125 / 0.194 / 0.101.
 
+After that run, the `droop` and `buffer_ac` decks were given real source
+impedances on their static inputs (trim pins through kit inverters, the
+buffer's input through 1 kOhm) and rerun alone with `signoff sim` at each
+corner: droop 0.507 / 0.449 / 0.580 mV (unchanged), phase margin
+85.7 / 88.8 / 82.8 deg (0.1 deg lower).
+
 `make convert` on a clean clone took 18 minutes and printed
 N_Y/N_DCO = 20/64 = 0.3125 against tau/T = 0.2578 (error 0.055 T).
 

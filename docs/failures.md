@@ -109,3 +109,15 @@ from schematic runs (`signoff sim`) at the corner named.
   set in five at reltol 1e-3. Fix: clkdlybuf4s50 (about 0.5 ns pulses); the
   same chain then set on every edge. At ss_cold a 0.3 ns pulse does not pass
   with either delay (tau/T >= 0.1 in use, so the 2 ns point is not hit).
+- **transfer read the 50 ns duty past its own cycle.** The reading window ran
+  to 380 ns after STOP while a cycle is 430 ns long, so a 50 ns cycle's
+  window reached into the next cycle's arm. Found by the bench's flow test
+  on synthetic waves (tests/test_transfer_main.py). Fix: the window ends at
+  the next cycle's start.
+- **transfer stopped without a 2 ns reading.** The whole chain reads tau/T
+  about 0.04-0.09 above the single-edge prediction, so verification moved
+  one code a round and, after three rounds, the best code had no 2 ns run
+  (first full sign-off run: taut rows "gave no value"). Fix: each round
+  searches the prediction corrected by the chain's median offset, and a last
+  short run adds the 2 ns reading when the chosen code lacks it; the CI run
+  needed two or three rounds.

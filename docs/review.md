@@ -5,7 +5,9 @@ mechanism are in the plan's review; the revised plan is in this project's
 architecture, summarised in the README). This table says how the design
 answers each, which test or run shows it, and whether that run has been made.
 A finding not yet shown stands in `signoff/pending` as `review_RN`.
-Figures are from schematic runs named in the README's results.
+Figures are schematic: from the CI run of commit c91dc33 named in the
+README, unless a row names a block bench of `benches/blocks/`, which was
+run with `signoff sim` at each corner while the block was designed.
 
 | id | the design's answer | shown by | shown yet |
 |---|---|---|---|
@@ -13,7 +15,7 @@ Figures are from schematic runs named in the README's results.
 | R2 | t_ped (poly-R/MIM-C delay, about 10 ns at tt) before INT ends; tau0 printed | `transfer` prints `tau0_t` and `taut_2ns` | partly: taut_2ns 0.154 / 0.220 / 0.131 at tt / ss_cold / ff_hot; the chain's 2 and 50 ns readings put tau0 at 0.125 / 0.194 / 0.101 T, while the printed `tau0_t` (block prediction, without the chain's offset) reads 0.068 at ff_hot; the mismatch run is not built |
 | R3 | one INT edge at STOP + t_ped, then steer to dump, inner open, outer open, middle to vb, each gate triggered by the one before | `convert` prints ev1_ns..ev4_ns and ev_order | yes: 10.02, 10.28, 10.72, 10.82 ns after STOP at tt, ev_order = 1 at every corner |
 | R4 | curvature-aware prediction from block runs (vb affine in code and interval; tau(vctrl) from single edges), MSB-first search, whole-chain verification of the chosen code and its neighbour; a falling duty or missing edges read as too much gain | `tests/test_trimsearch.py` (known answer, factor of 2, wrap case, both orders, garbled input); `transfer` at every corner | yes for the search and its tests; the model's tester sequence (stage 3) is not built |
-| R5 | fixed bias-referenced current (the fold's Ik) and a VDD-following current (R3) in parallel with the V-to-I's | `transfer` prints `curv_ratio` = D(0.7 V)/D(vref) at every corner | yes on the line (vcdl_edges: 1.42/1.37/1.38 at tt/ss_cold/ff_hot, budget 1.5); the fit's residual is the model's (stage 3) |
+| R5 | fixed bias-referenced current (the fold's Ik) and a VDD-following current (R3) in parallel with the V-to-I's | `transfer` prints `curv_ratio` = D(0.7 V)/D(vref) at every corner | yes: transfer's curv_ratio 1.42 / 1.37 / 1.37 at tt / ss_cold / ff_hot in the CI run (budget 1.5); the fit's residual is the model's (stage 3) |
 | R6 | one-shot edge detector (two kit dfrtp); a time-out ends a charge with no STOP | tac bench cases: two STARTs, STOP before START, no STOP | partly: the clamp bound of 0.75 V is not met (0.94 V at code 31, ss_cold); flags and the 55/60/80 ns cases are stage 2-3 |
 | R7 | C_H held at vref through the T-switch until START, released by the same transition that steers I_T in | `droop` deck: a 300 us armed wait before a 2 ns interval against a 1 us wait (`armwait_mv`) | yes: at most 0.006 mV at every corner, 105 C |
 | R8 | asynchronous resets asserted and released while the oscillator is stopped; N_Y's enable delayed by the synchroniser's two stages; LFSR seeded at power-up only | `make -C rtl test` (two conversions, counts on a known pattern); `convert` prints ny and ndco = 64 | yes: ndco = 64 at every corner (README) |
