@@ -41,10 +41,10 @@ estimated wire loads), none from an extracted layout or the model.
 Every figure here is from the **schematic** (ngspice on the cells' SPICE,
 sky130 models, junction areas and estimated wire loads); none is from an
 extracted layout or the model. They come from one CI run of `.ci/run` on a
-clean clone of commit c91dc33 (2026-12-20, 8 cores): `signoff run
-signoff/daprsa.toml` gave **SIGNOFF OPEN** (every failure is on the pending
-list), 9 of 20 rows met, the planted fault caught; `.ci/run` took 34
-minutes (the spec check 32 of them).
+clean clone of commit 5bb8bc7 (2026-12-20, 8 cores, empty HOME): `signoff
+run signoff/daprsa.toml` gave **SIGNOFF OPEN** (every failure is on the
+pending list), 9 of 20 rows met, the planted fault caught; `.ci/run` took
+31 minutes (the spec check 29 of them).
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -52,7 +52,7 @@ minutes (the spec check 32 of them).
 | taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.154 | 0.220 | 0.131 | met on the schematic; extracted pending |
 | taut_50ns/2ns_mismatch (10 seeds) | as above | not run | | | pending (stage 2) |
 | droop: hold droop over 300 us at 105 C | <= 5 mV | 0.507 | 0.449 | 0.580 | met on the schematic (stretch 1 mV too) |
-| buffer_pm: phase margin, real load | >= 55 deg | 85.8 | 88.9 | 82.9 | met on the schematic |
+| buffer_pm: phase margin, real load | >= 55 deg | 85.7 | 88.8 | 82.8 | met on the schematic |
 | osc_span: period span over 16 codes | >= 10 ns | 18.9 | 23.2 | 16.6 | met |
 | osc_startup: first full edge after en | <= 100 ns | 23.5 | 29.4 | 20.3 | met |
 | convert_typical / convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns | <= 0.2 T | 0.055 | 0.048 | 0.053 | met |
@@ -76,12 +76,6 @@ Other figures of the same run: the oscillator's shortest period 6.87 / 8.73
 a straight line through the chain's 2 and 50 ns readings gives
 0.125 / 0.194 / 0.101.
 
-After that run, the `droop` and `buffer_ac` decks were given real source
-impedances on their static inputs (trim pins through kit inverters, the
-buffer's input through 1 kOhm) and rerun alone with `signoff sim` at each
-corner: droop 0.507 / 0.449 / 0.580 mV (unchanged), phase margin
-85.7 / 88.8 / 82.8 deg (0.1 deg lower).
-
 `make convert` on a clean clone took 18 minutes and printed
 N_Y/N_DCO = 20/64 = 0.3125 against tau/T = 0.2578 (error 0.055 T).
 
@@ -95,7 +89,7 @@ sky130A kit under `$PDK_ROOT`, and `signoff`):
                     # prints N_Y/N_DCO against tau/T (18 minutes here)
     make test       # the short tests, the logic's tests, then
                     # signoff run on every configuration in signoff/
-                    # (34 minutes on 8 cores)
+                    # (31 minutes on 8 cores)
 
 `signoff` is the project's sign-off tool and the project needs it: it runs
 the benches at every corner and holds each figure to the specification's

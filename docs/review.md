@@ -5,7 +5,7 @@ mechanism are in the plan's review; the revised plan is in this project's
 architecture, summarised in the README). This table says how the design
 answers each, which test or run shows it, and whether that run has been made.
 A finding not yet shown stands in `signoff/pending` as `review_RN`.
-Figures are schematic: from the CI run of commit c91dc33 named in the
+Figures are schematic: from the CI run of commit 5bb8bc7 named in the
 README, unless a row names a block bench of `benches/blocks/`, which was
 run with `signoff sim` at each corner while the block was designed.
 
@@ -22,7 +22,7 @@ run with `signoff sim` at each corner while the block was designed.
 | R9 | the sampler is the kit's static sky130_fd_sc_hd__dfxtp_1 | `convert` uses its netlist; rtl/daprsa_logic.sv keeps it as an instance | yes (the ff_hot clock-held-low case is stage 2) |
 | R10 | the sampler instantiated in the logic so the flow times its hold path | flow hold-slack rows | not built (stage 3) |
 | R11 | T_MIN >= 6 ns, mean period about 15 ns | `osc` prints t_min_ns and mean_ns at every corner | yes: t_min 6.87/8.73/6.25 ns, mean 16.4/20.5/14.6 ns (tt/ss_cold/ff_hot); the ss_cold mean makes 2^14 samples 336 us, over the 330 us budget (pending) |
-| R12 | search on block runs, verify the chosen code on the chain only (2-3 short chain runs); the run stops at `done`; mismatch samples not run yet | CI's wall time, recorded in the README | yes: 34 minutes on 8 cores, without the mismatch runs |
+| R12 | search on block runs, verify the chosen code on the chain only (2-3 short chain runs); the run stops at `done`; mismatch samples not run yet | CI's wall time, recorded in the README | yes: 31 minutes on 8 cores, without the mismatch runs |
 
 ## Departures from the plan
 
