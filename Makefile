@@ -10,7 +10,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl convert unit rtl-test signoff test clean
+.PHONY: setup rtl convert unit rtl-test signoff test clean crossings
 
 setup:
 	bash scripts/setup.sh
@@ -18,7 +18,7 @@ setup:
 rtl: setup
 	$(MAKE) -C rtl cosim
 
-convert: rtl
+convert: rtl layout
 	mkdir -p build
 	signoff sim signoff/daprsa.toml convert --corner tt | tee build/convert_tt.txt
 	@$(PYTHON) scripts/show_convert.py build/convert_tt.txt
@@ -29,7 +29,7 @@ unit: setup
 rtl-test: setup
 	$(MAKE) -C rtl test cosim-smoke
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: unit rtl-test signoff
@@ -43,3 +43,42 @@ BENCH  ?= tac_tran
 CORNER ?= tt
 block: setup
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# the drawn blocks' GDS in build/layout, from the Magic scripts in layout/
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	@set -e; for cell in buffer tac; do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$$cell.tcl </dev/null >build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	  echo "wrote build/layout/$$cell.gds"; \
+	done
+
+# the edge numerics' convergence table, doc/convergence.md (outside CI)
+.PHONY: convergence
+convergence: setup
+	mkdir -p build
+	signoff sim benches/convergence.toml convergence --corner tt --out build/convergence | tee build/convergence.txt
+	$(PYTHON) scripts/convergence_table.py build/convergence.txt $$(git rev-parse --short HEAD) > build/convergence.md
+	mv build/convergence.md doc/convergence.md
+
+# corner crossings of each block's shortest bench, outside CI: the figures
+# go into doc/crossings.md. One folder a bench, so a subset can be rerun:
+# make crossings CROSS_BENCHES="osc buffer_ac"
+CROSS_BENCHES ?= bias_dc tac_tran buffer_tran vcdl_edges osc buffer_ac droop
+CROSS_JOBS    ?= 2
+crossings: setup
+	mkdir -p build/crossings
+	@for b in $(CROSS_BENCHES); do \
+	  echo "== crossings $$b"; \
+	  signoff sim benches/crossings.toml $$b --out build/crossings/$$b -j $(CROSS_JOBS) \
+	    > build/crossings/$$b.log 2>&1; echo $$? > build/crossings/$$b.rc; \
+	  tail -n 3 build/crossings/$$b.log; \
+	done
+	$(PYTHON) scripts/crossings.py
+
+# the line pair at equal control over 10 fixed mismatch seeds (pair_sigma)
+pair: setup
+	signoff sim benches/blocks/blocks.toml pair --corner tt --samples 10 --out build/pair

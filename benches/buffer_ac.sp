@@ -1,9 +1,6 @@
-buffer_ac: buffer loop gain by Tian's double injection, with its real load
-* buffer_ota in unity gain; the probe (vprb in series, iprb into the
-* inverting side) sits between out and inn. Load at out: line A's vcdl
-* (its control input is out), and the TAC's output side: its dump current
-* I_T = 14 uA flowing into out from a kit pfet current source, with 50 fF for
-* the dump and T-switch nodes. Three operating points: inp = 0.2, 0.45, 0.7 V.
+buffer_ac: buffer loop gain with its real load, from the follower's response
+* The drawn buffer closes its loop inside the cell, so the loop gain is read
+* from H = out/inp as T = H/(1 - H).
 vdd vdda 0 {vdd}
 iref vdda iref 10u
 xbias iref vbn vbp vbpc vdda 0 bias
@@ -12,29 +9,23 @@ rref vrefs vref 1k
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * input: the hold node's voltage
 * the input level through 1 kOhm, as vtac reaches the buffer from its source
-vinp inps 0 dc 0.45
+vinp inps 0 dc 0.45 ac 1
 rinp inps inp 1k
-* the op-amp alone: signoff brings in the cells a deck instantiates, and
-* buffer_ota sits in the buffer's file beside the unity-gain wrapper
-.include cells/buffer.spice
-xota inp inn out vbn vdda 0 buffer_ota
-* loop-gain probe: v(inn) - v(out) = vprb; iprb injects into inn
-vprb inn out dc 0 ac 1
-iprb 0 inn dc 0 ac 0
+xbuf inp out vbn vdda 0 buffer
 * load 1: line A, idle clock (CK_IN low through a kit inverter)
 vck ck 0 0
 xia ck 0 0 vdda vdda in_a sky130_fd_sc_hd__inv_2
-xla in_a cka out vref vbn vdda 0 vcdl
+xla in_a cka out vref vbn 0 0 0 0 vdda vdda 0 vcdl
 * load 2: the TAC's I_T into out, from a kit pfet mirror (14 uA), and the
 * dump and T-switch nodes' capacitance
 itr ptr 0 14u
 XMtd ptr ptr vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMto out ptr vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cdump out 0 50f
-.ac dec 20 1 10g
+XCd out 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+.ac dec 40 1 10g
 .control
 set num_threads=1
-save v(out) v(inn) i(vprb)
+save v(out) v(inp)
 let nbad = 0
 let pm = vector(3)
 let fcs = vector(3)
@@ -47,21 +38,9 @@ let j = 0
 while j < 3
   let vi = vins[j]
   alter vinp dc = $&vi
-  * run 1: voltage injection
-  alter @vprb[acmag] = 1
-  alter @iprb[acmag] = 0
   run
-  set pv = $curplot
-  let tv = -v(out)/v(inn)
-  * run 2: current injection
-  alter @vprb[acmag] = 0
-  alter @iprb[acmag] = 1
-  run
-  let iv = i(vprb)
-  let ti = iv/(1 - iv)
-  let tv = {$pv}.tv
-  * Middlebrook's combination of the two return ratios
-  let t = (tv*ti - 1)/(tv + ti + 2)
+  let h = v(out)/v(inp)
+  let t = h/(1 - h)
   let tm = mag(t)
   let tdb = db(t)
   let tph = 180/pi*cph(t)

@@ -47,13 +47,21 @@ xdt2 thi 0 0 vccd vccd trim2 sky130_fd_sc_hd__inv_2
 xdt3 thi 0 0 vccd vccd trim3 sky130_fd_sc_hd__inv_2
 xdt4 thi 0 0 vccd vccd trim4 sky130_fd_sc_hd__inv_2
 
+* line B's offset trim at mid-code 16, as line A's
+vtlo tlo 0 0
+xdo0 thi 0 0 vccd vccd otrim0 sky130_fd_sc_hd__inv_2
+xdo1 thi 0 0 vccd vccd otrim1 sky130_fd_sc_hd__inv_2
+xdo2 thi 0 0 vccd vccd otrim2 sky130_fd_sc_hd__inv_2
+xdo3 thi 0 0 vccd vccd otrim3 sky130_fd_sc_hd__inv_2
+xdo4 tlo 0 0 vccd vccd otrim4 sky130_fd_sc_hd__inv_2
+
 * oscillator enable at 450 ns through a kit inverter
 ven_s en_s 0 pwl(0 {vdd} 450n {vdd} 450.1n 0)
 xden en_s 0 0 vccd vccd en sky130_fd_sc_hd__inv_2
 
 * the macro
-xdut start stop arm trim0 trim1 trim2 trim3 trim4 ck_a ck_b en code0 code1 code2 code3
-+ iref vref cktau ckdco vtac vb vdda 0 daprsa
+xdut start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1 otrim2 otrim3 otrim4
++ ck_a ck_b en code0 code1 code2 code3 iref vref cktau ckdco vtac vb vdda 0 daprsa
 
 * the sampler: the kit's static flop, on the digital supply
 xsmp ckdco cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
@@ -94,9 +102,9 @@ xbc3 cl3 0 0 vccd vccd code3 sky130_fd_sc_hd__buf_1
 
 * 64 samples end by about 1.5 us at tt and 1.8 us at ss_cold; the run
 * stops once done has risen (stop when), 2.4 us is the bound
-* reltol 3e-3: 1.4x faster than the default on the whole macro
-.option reltol=3e-3
-.tran 0.1n 2.4u
+* edge numerics of the convergence table (doc/convergence.md)
+.option klu reltol=5e-4 trtol=1
+.tran 25p 2.4u 0 25p
 .control
 set num_threads=1
 stop when v(done) gt 1.0
@@ -123,6 +131,7 @@ let cnt_ndco = cnt_ndco + 4096 * (v(n12)[last] gt h) + 8192 * (v(n13)[last] gt h
 echo "cnt_ny = $&cnt_ny"
 echo "cnt_ndco = $&cnt_ndco"
 echo "vsup = $&vsup"
+echo "t_hold = 3.5e-07"
 echo "t_en = 4.5e-07"
 * power of vdda alone over the conversion: oscillator on, lines clocked
 meas tran tdone when v(done)=0.9 rise=1

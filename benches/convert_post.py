@@ -1,17 +1,4 @@
-#!/usr/bin/env python3
-"""convert, after the deck: the conversion's figures.
-
-The deck (benches/convert.sp) leaves, in its run folder ($SIGNOFF_DIR, or the
-folder given as the first argument):
-  convert_wave.txt   wrdata of v(cktau) v(done)
-  run.log            its echoes: cnt_ny, cnt_ndco, t_en, vsup
-This script prints, as `name = number`:
-  taut   tau/T from cktau's duty over the whole CK_IN periods between the
-         oscillator's start and `done`
-  ny, ndco, ratio = ny/ndco, err = |ratio - taut|
-It fails (non-zero exit) on a missing file or figure, or when `done` never
-rises.
-"""
+"""convert, after the deck: tau/T, the counts and the error, from its wave and echoes."""
 
 import os
 import re
@@ -22,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from waveform import MeasureError, crossings, duty_whole_periods, read_wrdata  # noqa: E402
 
 T_CK = 10e-9
-NEEDED = ("cnt_ny", "cnt_ndco", "t_en", "vsup")
+NEEDED = ("cnt_ny", "cnt_ndco", "t_hold", "t_en", "vsup")
 
 
 def read_echoes(path):
@@ -56,9 +43,17 @@ def figures(folder):
                                           period=T_CK)
     if miss:
         raise MeasureError(f"cktau missed {miss} periods in the counting window")
+    # cktau in the hold before the oscillator starts: what the oscillator's
+    # kick on the shared bias moves
+    if not e["t_hold"] < e["t_en"]:
+        raise MeasureError("the hold window ends before it starts")
+    hold, _, miss = duty_whole_periods(t, cktau, thr, e["t_hold"], e["t_en"], period=T_CK)
+    if miss:
+        raise MeasureError(f"cktau missed {miss} periods in the hold window")
     ratio = ny / ndco
     return {"taut": taut, "ny": int(ny), "ndco": int(ndco), "ratio": ratio,
-            "err": abs(ratio - taut), "taut_periods": nper}
+            "err": abs(ratio - taut), "taut_periods": nper, "taut_hold": hold,
+            "osc_kick_t": taut - hold}
 
 
 def main(argv):
@@ -75,6 +70,8 @@ def main(argv):
     print(f"ratio = {f['ratio']:.4f}")
     print(f"err = {f['err']:.4f}")
     print(f"taut_periods = {f['taut_periods']}")
+    print(f"taut_hold = {f['taut_hold']:.4f}")
+    print(f"osc_kick_t = {f['osc_kick_t']:.4f}")
 
 
 if __name__ == "__main__":

@@ -41,7 +41,7 @@ xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda 0 t
 xbuf vtac vb vbn vdda 0 buffer
 * line A as the buffer's load, CK_IN idle (low)
 xck 0 0 0 vdda vdda in_a sky130_fd_sc_hd__inv_2
-xla in_a cka vb vref vbn vdda 0 vcdl
+xla in_a cka vb vref vbn 0 0 0 0 vdda vdda 0 vcdl
 .tran 100n 906.3u
 .control
 set num_threads=1

@@ -13,7 +13,8 @@ osc: dco period over its 16 codes, start-up, and a code change on every edge
 * all four code bits after every rising edge (codes 0,15,0,15...), the way the
 * logic changes the code: its periods must alternate P(0), P(15) with no runt.
 * Prints span_ns, t_min_ns, mean_ns, start_ns, monotonic, p0_ns..p15_ns,
-* delta_ns, p_uw (dco supply over the sweep), ck_idle_v, runt_high_ns,
+* delta_ns, conv_us (2^14 mean periods), p_uw (dco supply over the sweep),
+* ck_idle_v, runt_high_ns,
 * tog_short_ns, tog_long_ns, and found (1 when every measure found its edges).
 vdd vdda 0 {vdd}
 vsup vsup 0 1.8
@@ -230,6 +231,7 @@ let span = p[15] - p[0]
 let tmin = vecmin(p)
 let pmean = mean(p)
 let delta = span/15
+let conv = pmean*16384e-3
 let mono = 1
 let k = 1
 while k < 16
@@ -270,6 +272,7 @@ echo "mean_ns = $&pmean"
 echo "start_ns = $&start"
 echo "monotonic = $&mono"
 echo "delta_ns = $&delta"
+echo "conv_us = $&conv"
 let pk = p[0]
 echo "p0_ns = $&pk"
 let pk = p[1]

@@ -1,31 +1,9 @@
 #!/usr/bin/env python3
-"""transfer: the TAC trim search and the transfer figures on transistors.
-
-A command bench run by signoff at each corner (and mismatch sample). It
-works in $SIGNOFF_DIR, includes $SIGNOFF_HEADER (models, corner) and
-$SIGNOFF_NETLIST (the blocks), and runs three kinds of ngspice deck:
-
-  1. tac:   bias, tac, buffer and line A as its load; four arm cycles
-            (codes 0 and 31, intervals 5 and 45 ns); vb after the hold
-            settles. vb is affine in the code and the interval.
-  2. lines: bias, both lines, combiner and the sampler's input as load;
-            line A's control steps 0.2-0.8 V; at each step one rising and
-            one falling edge give tau(vctrl) = t(cka) - t(ckb) and line A's
-            delay (D(0.7 V)/D(vref) is the curvature ratio).
-  3. chain: the whole analog macro (cells/daprsa.spice), CK_IN running;
-            arm cycles: the chosen code and its neighbour at 50 ns, the
-            chosen code at 2 ns: tau/T from cktau's duty over whole periods.
-
-Runs 1 and 2 go side by side; the search (benches/trimsearch.py) predicts
-tau/T(50 ns) for all 32 codes and picks one; run 3 verifies it, and at most
-two more chain runs follow if the verification moves the choice.
-
-Prints taut_2ns, taut_50ns, tau0_t, trim_code, curv_ratio and more, as
-`name = number`. Exits non-zero when any simulation or measurement fails.
-"""
+"""transfer: the offset and gain trim search and tau/T at 2 and 50 ns, on transistors."""
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -34,18 +12,52 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 ROOT = os.path.dirname(HERE)
 
-from trimsearch import (TARGET, LineCurve, TacFit, Verified, decide,  # noqa: E402
-                        neighbour, next_codes, predictor, sar_search)
-from waveform import MeasureError, crossings, duty_whole_periods, read_wrdata  # noqa: E402
+from trimsearch import (TARGET, SearchError, VbFit, offset_code,  # noqa: E402
+                        sar_search)
+from waveform import MeasureError, duty_whole_periods, read_wrdata  # noqa: E402
 
-T_CK = 10e-9          # CK_IN period
+T_CK = 10e-9
 VREF = 0.2
-TAC_CODES = (0, 31)
-TAC_DTS = (5.0, 45.0)
-STEP_V = [0.2, 0.3, 0.45, 0.6, 0.7, 0.8]   # line A's control steps, V
-CHAIN_CYCLE = 430e-9  # arm, START, STOP <= 50 ns, 300 ns hold, 4 periods read
-RELTOL = 3e-3         # 1.4x faster than 1e-3 on the whole macro
-MAX_ROUNDS = 4        # whole-chain runs at most
+OTRIM_MID = 16
+TOP = os.path.join(ROOT, "cells", "daprsa.spice")
+
+# Edge numerics of doc/convergence.md: tightening any one of the three by
+# 2x moves a reading by < 0.002 T. The line run only predicts the codes, so
+# it takes twice the step, which moves it by well under a gain code's 0.02 T.
+MAX_STEP = 25e-12
+RELTOL = 5e-4
+TRTOL = 1
+LINE_RUN_STEP = 50e-12
+
+# Arm, START, STOP, then the hold: the buffer settles and line A refills
+# with edges delayed at the held control before cktau is read. The lines'
+# bias settles to 0.1 % about 160 ns after a control step, so a verified
+# reading waits 180 ns; the line run, which only predicts, waits 150 ns.
+T_START = 40e-9
+T_SETTLE = 180e-9
+LINE_RUN_SETTLE = 150e-9
+T_RETRIM = 60e-9
+T_READ = 40e-9
+
+# The line run, in two chain decks: first the offset read at gain code 0 and
+# 25 ns (tau/T near 0.3, clear of both wraps for a die offset of +-0.22 T)
+# and the same conversion at offset code 31 for the step; then, at the
+# chosen offset code, a high-vb point at gain code 31, its interval chosen
+# on the TAC deck's fit for vb 0.22 V above the offset read (tau/T near
+# 0.75). The offset trim is not linear (its step shrinks as the code
+# rises), so the high point is read at the chosen offset code, not
+# corrected from another.
+OFFSET_READ = (0, 25.0, OTRIM_MID)
+STEP_READ = (0, 25.0, 31)
+HIGH_CODE, HIGH_RISE = 31, 0.22
+OFFSET_TARGET = 0.30     # tau/T at gain code 0 and 25 ns
+WINDOW = (0.80, 0.90)    # taut_50ns
+MAX_ROUNDS = 2
+
+# The TAC deck: vb(code, dt) from four conversions, no clocked lines.
+TAC_RUN = [(0, 5.0), (0, 45.0), (31, 5.0), (31, 30.0)]
+TAC_STEP = 1e-9
+
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -55,176 +67,147 @@ set ngbehavior=hsa
 
 
 def env(name):
-    v = os.environ.get(name)
-    if not v:
+    value = os.environ.get(name)
+    if not value:
         raise SystemExit(f"transfer: {name} is not set (run under signoff)")
-    return v
+    return value
 
 
 # ---------------------------------------------------------------- decks ---
 
-def common(vdd):
-    """Supplies, bias current, reference: the bench side of every deck."""
-    return f"""vdd vdda 0 {vdd}
-* drivers and loads take their own supply, so vdda carries the blocks alone
-vdd_d vccd 0 {vdd}
-* 10 uA into the bias diode from its own supply
-vdd_i vddi 0 {vdd}
-iref vddi iref 10u
-* vref through 1 kOhm
-vref_s vref_s 0 {VREF}
-rref vref_s vref 1k
-"""
-
-
 def driver(name, events, vdd, cell="sky130_fd_sc_hd__inv_2"):
-    """A digital input: a PWL with 100 ps edges into a kit inverter.
-
-    events: [(time_s, level 0/1)] for the inverter's OUTPUT `name`."""
-    pts = ["0", str(vdd * (1 - events[0][1]))] if events[0][0] > 0 else []
-    prev = None
-    for t, lvl in events:
-        src = vdd * (1 - lvl)
-        if prev is not None:
-            pts += [f"{t:.4e}", f"{prev:.4g}"]
-            pts += [f"{t + 100e-12:.4e}", f"{src:.4g}"]
-        else:
-            pts += [f"{t:.4e}", f"{src:.4g}"]
-        prev = src
-    return (f"v{name}_s {name}_s 0 pwl({' '.join(pts)})\n"
+    """A digital input: a PWL with 100 ps edges into a kit inverter whose
+    output `name` takes the levels in events [(time_s, 0/1)]."""
+    points = []
+    previous = None
+    for t, level in events:
+        source = vdd * (1 - level)
+        if previous is None:
+            points += ["0", f"{source:.4g}"]
+        elif source != previous:
+            points += [f"{t:.4e}", f"{previous:.4g}", f"{t + 100e-12:.4e}", f"{source:.4g}"]
+        previous = source
+    return (f"v{name}_s {name}_s 0 pwl({' '.join(points)})\n"
             f"xd{name} {name}_s 0 0 vccd vccd {name} {cell}\n")
 
 
-def clock(name, vdd, start=0.0):
-    """100 MHz CK_IN: 100 ps edges into a kit inverter."""
-    return (f"v{name}_s {name}_s 0 pulse({vdd} 0 {start:.4e} 100p 100p "
-            f"{T_CK / 2 - 100e-12:.4e} {T_CK:.4e})\n"
-            f"xd{name} {name}_s 0 0 vccd vccd {name} sky130_fd_sc_hd__inv_2\n")
+def schedule(conversions, settle=None):
+    """Times of successive conversions [(gain, dt_ns, otrims)]: for each,
+    (t0, t_stop, [(t_switch, t_read_from, t_read_to) for each offset code])."""
+    settle = T_SETTLE if settle is None else settle
+    marks, t0 = [], 0.0
+    for _, dt, otrims in conversions:
+        t_stop = t0 + T_START + dt * 1e-9
+        t_switch, wait, reads = t0 + 2e-9, t_stop + settle - t0 - 2e-9, []
+        for _ in otrims:
+            t_from = t_switch + wait
+            reads.append((t_switch, t_from, t_from + T_READ))
+            t_switch, wait = t_from + T_READ, T_RETRIM
+        marks.append((t0, t_stop, reads))
+        t0 = reads[-1][2]
+    return marks, t0
 
 
-def arm_cycles(cycles, cyc, vdd):
-    """arm/start/stop/trim drivers for successive conversions.
-
-    cycles: [(code, dt_ns)]. Returns (netlist text, [(t_stop, t0)])."""
+def stimulus(conversions, vdd, settle=None):
+    """arm, START, STOP, gain and offset trim drivers for the conversions."""
+    marks, t_end = schedule(conversions, settle)
     arm, start, stop = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)]
-    bits = [[(0.0, (cycles[0][0] >> b) & 1)] for b in range(5)]
-    marks = []
-    for k, (code, dt) in enumerate(cycles):
-        t0 = k * cyc
+    gain = [[(0.0, (conversions[0][0] >> b) & 1)] for b in range(5)]
+    offset = [[(0.0, (conversions[0][2][0] >> b) & 1)] for b in range(5)]
+    for (code, dt, otrims), (t0, t_stop, reads) in zip(conversions, marks):
         for b in range(5):
-            bits[b].append((t0 + 5e-9, (code >> b) & 1))
+            gain[b].append((t0 + 2e-9, (code >> b) & 1))
+            for otrim, (t_switch, _, _) in zip(otrims, reads):
+                offset[b].append((t_switch, (otrim >> b) & 1))
         arm += [(t0 + 8e-9, 1), (t0 + 28e-9, 0)]
-        ts = t0 + 40e-9
-        tp = ts + dt * 1e-9
-        start += [(ts, 1), (ts + 10e-9, 0)]
-        stop += [(tp, 1), (tp + 10e-9, 0)]
-        marks.append((tp, t0))
+        start += [(t0 + T_START, 1), (t0 + T_START + 10e-9, 0)]
+        stop += [(t_stop, 1), (t_stop + 10e-9, 0)]
     text = driver("arm", arm, vdd) + driver("start", start, vdd) + driver("stop", stop, vdd)
     for b in range(5):
-        text += driver(f"trim{b}", bits[b], vdd)
-    return text, marks
+        text += driver(f"trim{b}", gain[b], vdd) + driver(f"otrim{b}", offset[b], vdd)
+    return text, marks, t_end
 
 
-def deck_tac(header, netlist, vdd):
-    cyc = 500e-9
-    cycles = [(c, d) for c in TAC_CODES for d in TAC_DTS]
-    stim, marks = arm_cycles(cycles, cyc, vdd)
-    meas = ""
-    for k, (tp, _) in enumerate(marks):
-        meas += (f"meas tran vb{k} avg v(vb) from={tp + 300e-9:.4e} to={tp + 320e-9:.4e}\n"
-                 f"echo \"@vb{k} = $&vb{k}\"\n")
-    return f"""transfer: tac and buffer block run
+def deck_chain(header, netlist, vdd, conversions, step=MAX_STEP, reltol=RELTOL, trtol=TRTOL,
+               settle=None):
+    """The whole analog macro with CK_IN running, one conversion after the
+    other; the oscillator is off, the sampler's input is cktau's load."""
+    stim, marks, t_end = stimulus(conversions, vdd, settle)
+    return f"""transfer: whole analog chain
 .include {header}
 .include {netlist}
-{common(vdd)}
+.include {TOP}
+.option klu reltol={reltol} trtol={trtol}
+vdd vdda 0 {vdd}
+vdd_d vccd 0 {vdd}
+vdd_i vddi 0 {vdd}
+iref vddi iref 10u
+vref_s vref_s 0 {VREF}
+rref vref_s vref 1k
 {stim}
-* line A's input held still: its V-to-I input is the buffer's load
-vck_s ck_s 0 {vdd}
-xdck ck_s 0 0 vccd vccd ck_in sky130_fd_sc_hd__inv_2
-xbias iref vbn vbp vbpc vdda 0 bias
-xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda 0 tac
-xbuf vtac vb vbn vdda 0 buffer
-xla ck_in cka vb vref vbn vdda 0 vcdl
-.option reltol={RELTOL}
-.tran 1n {len(cycles) * cyc:.4e}
-.control
-set num_threads=1
-save v(vb) v(vtac)
-run
-{meas}.endc
-.end
-"""
-
-
-def deck_lines(header, netlist, vdd):
-    """Line A's control steps through STEP_V; at each step, after the
-    V-to-I settles, one rising and one falling clock edge run down both
-    lines. tau = t(cka edge) - t(ckb edge) is what the combiner turns into
-    cktau's high time, read here without the modulo-T of a running clock;
-    the whole-chain runs then read it through the combiner at 100 MHz."""
-    step = 240e-9     # 90 ns to settle, edges at +90 and +150 ns
-    ck, vpts = [(0.0, 0)], []
-    for i, v in enumerate(STEP_V):
-        t0 = i * step
-        vpts += [f"{t0 + 0.1e-9:.4e} {v}", f"{t0 + step:.4e} {v}"]
-        ck += [(t0 + 90e-9, 1), (t0 + 150e-9, 0)]
-    vpts[0] = f"0 {STEP_V[0]}"
-    tstop = len(STEP_V) * step
-    return f"""transfer: line pair and combiner, stepped control, single edges
-.include {header}
-.include {netlist}
-{common(vdd)}
-* two equal kit drivers from one source, one a line
-{driver("ck_a", ck, vdd)}xdck_b ck_a_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
-* line A's control: a stepped source through 1 kOhm
-vctl_s vctl_s 0 pwl({' '.join(vpts)})
-rctl vctl_s vctl 1k
-xbias iref vbn vbp vbpc vdda 0 bias
-xla ck_a cka vctl vref vbn vdda 0 vcdl
-xlb ck_b ckb vref vref vbn vdda 0 vcdl
-xcomb cka ckb cktau vdda 0 combiner
-* the sampler's input as load
-xsmp 0 cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
-* the largest step is 0.1 ns, so an edge is placed to a few ps
-.tran 0.1n {tstop:.4e}
-.control
-set num_threads=1
-save v(ck_a) v(cka) v(ckb)
-run
-wrdata lines_wave.txt v(ck_a) v(cka) v(ckb)
-.endc
-.end
-""", step
-
-
-def deck_chain(header, netlist, vdd, cycles):
-    """The whole analog chain with CK_IN running throughout, as in use."""
-    cyc = CHAIN_CYCLE
-    stim, marks = arm_cycles(cycles, cyc, vdd)
-    return f"""transfer: whole analog chain, verification
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/daprsa.spice
-.option reltol={RELTOL}
-{common(vdd)}
-{stim}
-* CK_IN: one source into two equal kit inverters, one a line
-{clock("ck", vdd)}xdck_b ck_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
-* oscillator off in this bench
+vck_s ck_s 0 pulse({vdd} 0 0 100p 100p {T_CK / 2 - 100e-12:.4e} {T_CK:.4e})
+xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
+xdck_b ck_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
 ven en 0 0
 vc0 c0 0 0
-xdut start stop arm trim0 trim1 trim2 trim3 trim4 ck ck_b en c0 c0 c0 c0
-+ iref vref cktau ckdco vtac vb vdda 0 daprsa
+xdut start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1 otrim2 otrim3 otrim4
++ ck_a ck_b en c0 c0 c0 c0 iref vref cktau ckdco vtac vb vdda 0 daprsa
 xsmp 0 cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
-.tran 0.1n {len(cycles) * cyc:.4e}
+.tran {step:.4e} {t_end:.4e} 0 {step:.4e}
 .control
 set num_threads=1
 save v(cktau) v(vb)
 run
-wrdata chain_wave.txt v(cktau)
+wrdata chain_wave.txt v(cktau) v(vb)
 .endc
 .end
 """, marks
+
+
+def deck_tac(header, netlist, vdd):
+    """Bias, TAC and buffer with line A's input as the buffer's load (its
+    clock idle): vb at each conversion of TAC_RUN, read after it settles."""
+    conversions = [(c, d, (OTRIM_MID,)) for c, d in TAC_RUN]
+    stim, marks, t_end = stimulus(conversions, vdd)
+    return f"""transfer: TAC and buffer, vb against code and interval
+.include {header}
+.include {netlist}
+.option klu reltol={RELTOL}
+vdd vdda 0 {vdd}
+vdd_d vccd 0 {vdd}
+vdd_i vddi 0 {vdd}
+iref vddi iref 10u
+vref_s vref_s 0 {VREF}
+rref vref_s vref 1k
+xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+{stim}
+vck_s ck_s 0 {vdd}
+xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
+xbias iref vbn vbp vbpc vdda 0 bias
+xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda 0 tac
+xbuf vtac vb vbn vdda 0 buffer
+xla ck_a cka vb vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda 0 vcdl
+.tran {TAC_STEP:.4e} {t_end:.4e} 0 {TAC_STEP:.4e}
+.control
+set num_threads=1
+save v(vb)
+run
+wrdata tac_wave.txt v(vb)
+.endc
+.end
+""", conversions, marks
+
+
+def read_tac(workdir, conversions, marks):
+    t, (vb,) = read_wrdata(os.path.join(workdir, "tac_wave.txt"), 1)
+    points = []
+    for (code, dt, _), (_, _, reads) in zip(conversions, marks):
+        _, t_from, t_to = reads[0]
+        window = (t >= t_from) & (t <= t_to)
+        if not window.any():
+            raise MeasureError(f"no vb samples at gain {code}, {dt} ns")
+        points.append((code, dt, float(vb[window].mean())))
+    return points
 
 
 # ---------------------------------------------------------------- runs ----
@@ -243,141 +226,148 @@ def run(deck, workdir, name):
     if p.returncode != 0 or bad or "simulation(s) aborted" in p.stdout:
         raise SystemExit(f"transfer: ngspice failed in {name} (see {workdir}/{name}.log): "
                          f"{bad.group(0) if bad else p.returncode}")
-    vals = {}
-    for m in re.finditer(r"^@(\w+) = (\S+)$", p.stdout, re.M):
-        try:
-            vals[m.group(1)] = float(m.group(2))
-        except ValueError:
-            raise SystemExit(f"transfer: {name}: unparsed figure {m.group(0)!r}")
-    return vals
 
 
-def single_edges(t, ck_in, cka, ckb, thr, t_from, t_to):
-    """One rising and one falling input edge in [t_from, t_to]: line A's
-    delay and tau = t(cka) - t(ckb), each the mean of the two edges. The
-    lines pass both edges in order, so the k-th output edge after the first
-    input edge answers the k-th input edge."""
-    ins = sorted(list(crossings(t, ck_in, thr, True)) + list(crossings(t, ck_in, thr, False)))
-    ins = [x for x in ins if t_from <= x <= t_to]
-    if len(ins) != 2:
-        raise MeasureError(f"{len(ins)} input edges in [{t_from:.3g}, {t_to:.3g}], expected 2")
+class Reading:
+    """tau/T and vb of one conversion at one offset code, over whole clock periods."""
 
-    def answers(v):
-        outs = sorted(list(crossings(t, v, thr, True)) + list(crossings(t, v, thr, False)))
-        outs = [x for x in outs if ins[0] < x <= t_to]
-        if len(outs) != 2:
-            raise MeasureError(f"{len(outs)} line edges answer 2 input edges")
-        return outs
+    def __init__(self, key, taut, vb, missing):
+        self.code, self.dt, self.otrim = key
+        self.taut, self.vb, self.missing = taut, vb, missing
 
-    ta, tb = answers(cka), answers(ckb)
-    return {"tau": (ta[0] - tb[0] + ta[1] - tb[1]) / 2,
-            "d_a": (ta[0] - ins[0] + ta[1] - ins[1]) / 2}
+    @property
+    def key(self):
+        return (self.code, self.dt, self.otrim)
+
+    @property
+    def clean(self):
+        return self.taut is not None and self.missing == 0 and 0.02 < self.taut < 0.98
 
 
-def duty_in(t, v, vdd, t_from, t_to):
-    """tau/T over whole periods, or None with the missing-edge count."""
-    try:
-        d, n, miss = duty_whole_periods(t, v, vdd / 2, t_from, t_to, period=T_CK)
-        return d, miss
-    except MeasureError:
-        return None, 99
+def read_chain(workdir, conversions, marks, vdd):
+    """Every reading of one chain run, in order."""
+    t, (cktau, vb) = read_wrdata(os.path.join(workdir, "chain_wave.txt"), 2)
+    readings = []
+    for (code, dt, otrims), (_, _, reads) in zip(conversions, marks):
+        for otrim, (_, t_from, t_to) in zip(otrims, reads):
+            try:
+                duty, _, missing = duty_whole_periods(t, cktau, vdd / 2, t_from, t_to,
+                                                      period=T_CK)
+            except MeasureError:
+                duty, missing = None, 99
+            window = (t >= t_from) & (t <= t_to)
+            if not window.any():
+                raise MeasureError(f"no samples in the read window at {t_from:.4g} s")
+            readings.append(Reading((code, dt, otrim), duty, float(vb[window].mean()), missing))
+    return readings
+
+
+def chain(header, netlist, vdd, conversions, work, name, step=MAX_STEP, settle=None):
+    """Run one chain deck and read every conversion in it."""
+    deck, marks = deck_chain(header, netlist, vdd, conversions, step=step, settle=settle)
+    run(deck, os.path.join(work, name), name)
+    return read_chain(os.path.join(work, name), conversions, marks, vdd)
+
+
+def check(readings, what):
+    for r in readings:
+        if not r.clean:
+            raise SearchError(f"{what}: no clean reading at gain {r.code}, {r.dt} ns, "
+                              f"otrim {r.otrim} (tau/T {r.taut}, {r.missing} missing edges)")
+
+
+def choose_offset(first):
+    """Offset code and the step per code from the first line-run deck."""
+    check(first, "line run")
+    by_key = {r.key: r for r in first}
+    base, high = by_key[OFFSET_READ], by_key[STEP_READ]
+    step = (high.taut - base.taut) / (STEP_READ[2] - OFFSET_READ[2])
+    if step <= 0:
+        raise SearchError(f"tau/T does not rise with the offset code (step {step:.4f} T)")
+    return offset_code(base.taut, step, OFFSET_TARGET, OTRIM_MID), step, base
+
+
+def choose_gain(vbfit, base, high, otrim, step):
+    """Gain code and the predictor at offset code otrim: tau/T is taken as
+    straight in vb between the offset read, moved to otrim by the step,
+    and the high point read at otrim."""
+    check([high], "line run")
+    low = (base.vb, base.taut + (otrim - OTRIM_MID) * step)
+    if not high.vb > low[0] + 0.05:
+        raise SearchError(f"the high point's vb {high.vb:.3f} V is not above the offset "
+                          f"read's {low[0]:.3f} V")
+    slope = (high.taut - low[1]) / (high.vb - low[0])
+    if slope <= 0:
+        raise SearchError("tau/T does not rise with vb")
+
+    def predict(code, dt):
+        return low[1] + slope * (vbfit(code, dt) - low[0])
+
+    return sar_search(lambda c: predict(c, 50.0), TARGET), predict
 
 
 def main():
-    if os.environ.get("SIGNOFF_SEED"):
-        # one mismatch sample is a whole search and chain run (about half an
-        # hour of CPU); ten of them don't fit CI's budget yet
-        raise SystemExit(f"transfer: mismatch sample {os.environ['SIGNOFF_SEED']} not run: "
-                         "the mismatch runs are not built yet (signoff/pending)")
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     work = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
 
-    # 1 and 2: block runs, side by side
-    lines_deck, step = deck_lines(header, netlist, vdd)
-    with ThreadPoolExecutor(2) as ex:
-        f_tac = ex.submit(run, deck_tac(header, netlist, vdd), os.path.join(work, "tac"), "tac")
-        f_lin = ex.submit(run, lines_deck, os.path.join(work, "lines"), "lines")
-        tac_vals, _ = f_tac.result(), f_lin.result()
+    # vb against code and interval, beside the first line-run deck
+    tac_deck, tac_conversions, tac_marks = deck_tac(header, netlist, vdd)
+    first_run = [(OFFSET_READ[0], OFFSET_READ[1], (OFFSET_READ[2],)),
+                 (STEP_READ[0], STEP_READ[1], (STEP_READ[2],))]
+    with ThreadPoolExecutor(2) as pool:
+        tac_job = pool.submit(run, tac_deck, os.path.join(work, "tac"), "tac")
+        first = chain(header, netlist, vdd, first_run, work, "line_run1",
+                      step=LINE_RUN_STEP, settle=LINE_RUN_SETTLE)
+        tac_job.result()
+    vbfit = VbFit(read_tac(os.path.join(work, "tac"), tac_conversions, tac_marks))
+    otrim, step, base = choose_offset(first)
 
-    keys = [(c, d) for c in TAC_CODES for d in TAC_DTS]
-    try:
-        vb = {key: tac_vals[f"vb{k}"] for k, key in enumerate(keys)}
-    except KeyError as exc:
-        raise SystemExit(f"transfer: tac run gave no {exc}")
-    tac = TacFit(TAC_CODES[0], TAC_CODES[1], TAC_DTS[0], TAC_DTS[1], vb)
+    dt_high = (base.vb + HIGH_RISE - vbfit(HIGH_CODE, 0.0)) / vbfit.gain(HIGH_CODE)
+    dt_high = round(min(max(dt_high, 2.0), 50.0), 1)
+    high, = chain(header, netlist, vdd, [(HIGH_CODE, dt_high, (otrim,))], work,
+                  "line_run2", step=LINE_RUN_STEP, settle=LINE_RUN_SETTLE)
+    code, predict = choose_gain(vbfit, base, high, otrim, step)
+    offset_read = base.taut
+    vb_err = max(abs(r.vb - vbfit(r.code, r.dt)) for r in first + [high])
 
-    t, (ck_a, cka, ckb) = read_wrdata(os.path.join(work, "lines", "lines_wave.txt"), 3)
-    taus, d_a = [], []
-    for i, _v in enumerate(STEP_V):
-        t0 = i * step
-        e = single_edges(t, ck_a, cka, ckb, vdd / 2, t0 + 80e-9, t0 + step)
-        taus.append(e["tau"] / T_CK)
-        d_a.append(e["d_a"])
-    line = LineCurve.from_taus(STEP_V, taus)
-    d_ref, d_07 = d_a[STEP_V.index(0.2)], d_a[STEP_V.index(0.7)]
+    # verification on the chain: the chosen codes at 50 and 2 ns; one more
+    # round only when 50 ns misses the window, on the prediction moved by
+    # the gap just read
+    gap = 0.0
+    for rounds in range(1, MAX_ROUNDS + 1):
+        # 2 ns first: vb then steps up from vref only a little
+        r2, r50 = chain(header, netlist, vdd, [(code, 2.0, (otrim,)), (code, 50.0, (otrim,))],
+                        work, f"verify{rounds}")
+        if not (r50.clean and r2.clean):
+            raise SystemExit(f"transfer: gain code {code}, otrim {otrim}: cktau wrapped or "
+                             f"lost edges (50 ns: {r50.taut}, 2 ns: {r2.taut})")
+        gap = r50.taut - predict(code, 50.0)
+        if WINDOW[0] <= r50.taut <= WINDOW[1] or rounds == MAX_ROUNDS:
+            break
+        moved = sar_search(lambda c: predict(c, 50.0) + gap, TARGET)
+        if moved == code:
+            break
+        code = moved
 
-    pred = predictor(tac, line, 50.0)
-    code = sar_search(pred)
-    nb = neighbour(code, pred)
-
-    # 3: whole chain: the chosen code and its neighbour at 50 ns, the chosen
-    # code at 2 ns. The chain reads tau/T through the combiner with the clock
-    # running, a little above the single-edge prediction: the next round
-    # searches the prediction corrected by that offset, until the codes it
-    # names have been run; the last round adds the 2 ns reading if needed.
-    runs, twos, rounds = [], {}, 0
-    todo = [(code, 50.0), (nb, 50.0), (code, 2.0)]
-    best = None
-    while todo and rounds < MAX_ROUNDS:
-        deck, marks = deck_chain(header, netlist, vdd, todo)
-        name = f"chain{rounds}"
-        run(deck, os.path.join(work, name), name)
-        tw, (ck_tau,) = read_wrdata(os.path.join(work, name, "chain_wave.txt"), 1)
-        for (c, dt), (tp, t0) in zip(todo, marks):
-            # after the 300 ns hold settles, up to the next cycle's arm
-            d, miss = duty_in(tw, ck_tau, vdd, tp + 295e-9, t0 + CHAIN_CYCLE)
-            if dt == 50.0:
-                runs.append(Verified(c, d, miss))
-            else:
-                twos[c] = d
-        rounds += 1
-        more = next_codes(runs, pred)
-        todo = [(c, 50.0) for c in more]
-        if more and more[0] not in twos:
-            todo.append((more[0], 2.0))
-        if not todo:
-            best, _ = decide(runs)
-            if best is not None and best not in twos:
-                todo = [(best, 2.0)]
-    best, _ = decide(runs)
-    if best is None:
-        raise SystemExit("transfer: every verified code wrapped; no trim code")
-    final = next(r for r in runs if r.code == best)
-    if twos.get(best) is None:
-        raise SystemExit(f"transfer: no tau/T reading at 2 ns for code {best} "
-                         f"after {rounds} chain runs")
-
-    print(f"trim_code = {best}")
-    print(f"taut_50ns = {final.taut50:.4f}")
-    print(f"taut_2ns = {twos[best]:.4f}")
-    print(f"tau0_t = {line(tac.vb_at(best, 0.0)):.4f}")
-    print(f"pred_taut_50ns = {pred(best):.4f}")
-    print(f"search_code = {code}")
-    print(f"verify_runs = {len(runs)}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"trim_code = {code}")
+    print(f"otrim_code = {otrim}")
+    print(f"taut_50ns = {r50.taut:.4f}")
+    print(f"taut_2ns = {r2.taut:.4f}")
+    print(f"tau0_t = {predict(code, 0.0):.4f}")
+    print(f"gap_50ns = {r50.taut - predict(code, 50.0):.4f}")
+    print(f"gap_2ns = {r2.taut - predict(code, 2.0):.4f}")
+    print(f"offset_read_t = {offset_read:.4f}")
+    print(f"offset_step_t = {step:.5f}")
+    print(f"vb_50ns_v = {r50.vb:.4f}")
+    print(f"vb_fit_err_mv = {vb_err * 1e3:.2f}")
     print(f"chain_rounds = {rounds}")
-    print(f"curv_ratio = {d_07 / d_ref:.4f}")
-    print(f"d_a_vref_ns = {d_ref * 1e9:.3f}")
-    print(f"d_a_700_ns = {d_07 * 1e9:.3f}")
-    print(f"k_tac_mv_ns = {tac.gain(best) * 1e3:.3f}")
-    for r in sorted(runs, key=lambda r: r.code):
-        if r.code != best and r.taut50 is not None:
-            print(f"taut_50ns_code{r.code} = {r.taut50:.4f}")
-    print(f"target_taut = {TARGET}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as exc:
+    except (MeasureError, SearchError) as exc:
         raise SystemExit(f"transfer: {exc}")

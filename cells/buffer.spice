@@ -32,8 +32,6 @@ XMB2 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 * overdrive above the cascodes' own Vgs, so the fold nodes sit near 0.3 V.
 XMB3 vcn pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_pb pb vssa 5f $ estimated wire load
-Cw_vcn vcn vssa 3f $ estimated wire load
 
 * --- first stage: folded cascode -------------------------------------------
 * tail, 2x the diode: 10 uA.
@@ -52,11 +50,6 @@ XMC2 o1 vcn f2 vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps
 * W/L = 4 for a low Vgs, so o1 sits near 0.6 V, right for the nfet below.
 XMN1 f1 c1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 f2 c1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_tail tail vssa 3f $ estimated wire load
-Cw_f1 f1 vssa 3f $ estimated wire load
-Cw_f2 f2 vssa 3f $ estimated wire load
-Cw_c1 c1 vssa 3f $ estimated wire load
-Cw_o1 o1 vssa 3f $ estimated wire load
 
 * --- second stage ---------------------------------------------------------
 * nfet common source, 2x the mirror devices (W/L = 8) at 2x their current:
@@ -71,7 +64,6 @@ XCC nz out sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * nulling resistor ~3 kOhm (9 squares of high_po), about 1/gm6: the
 * right-half-plane zero moves out to infinity.
 XRZ o1 nz vssa sky130_fd_pr__res_high_po w=1 l=9
-Cw_nz nz vssa 2f $ estimated wire load
 .ends buffer_ota
 
 .subckt buffer inp out vbn vdda vssa

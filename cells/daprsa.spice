@@ -5,6 +5,7 @@
 * Ports:
 *   start stop arm   TAC control edges (0/vdda)
 *   trim0..trim4     TAC current trim code, trim0 the LSB
+*   otrim0..otrim4   line B's offset trim code, otrim0 the LSB
 *   ck_in_a ck_in_b  the 100 MHz clock, one driver a line (equal loads)
 *   en code0..code3  oscillator enable and period code
 *   iref             10 uA bias input (into a diode nfet)
@@ -14,15 +15,18 @@
 *   ckdco            oscillator output (the sampler's clock)
 *   vtac vb          hold node and buffer output (observation only)
 *   vdda vssa        analog supply
-.subckt daprsa start stop arm trim0 trim1 trim2 trim3 trim4 ck_in_a ck_in_b
-+ en code0 code1 code2 code3 iref vref cktau ckdco vtac vb vdda vssa
+.subckt daprsa start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1
++ otrim2 otrim3 otrim4 ck_in_a ck_in_b en code0 code1 code2 code3 iref vref
++ cktau ckdco vtac vb vdda vssa
 
 xbias iref vbn vbp vbpc vdda vssa bias
 xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda vssa tac
 xbuf vtac vb vbn vdda vssa buffer
-* line A follows the held voltage, line B sits at the reference
-xla ck_in_a cka vb vref vbn vdda vssa vcdl
-xlb ck_in_b ckb vref vref vbn vdda vssa vcdl
+* line A follows the held voltage, line B sits at the reference. Line A's
+* offset trim is tied to mid-code 16, so both lines keep the same devices
+* and load; line B's is searched.
+xla ck_in_a cka vb vref vbn vssa vssa vssa vssa vdda vdda vssa vcdl
+xlb ck_in_b ckb vref vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda vssa vcdl
 xcomb cka ckb cktau vdda vssa combiner
 xdco en code0 code1 code2 code3 vbn vbp ckdco vdda vssa dco
 

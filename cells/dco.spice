@@ -1,42 +1,32 @@
-* dco: PRBS-stepped current-starved ring oscillator for the RSA sampler.
-*
-* Ring (five inversions, odd):
-*   a  = NOR(enb, v)            kit nor2; enb = not en: en low holds a low
-*   x  = not a, slow fall       I_N = 10 uA from vbn discharges x and the code
-*                               bank; a strong pfet sets x to vdda
-*   u  = not x                  inverter, threshold Vm about vdda/2
-*   w  = not u, slow rise       I_P = 10 uA from vbp charges w; a strong nfet
-*                               resets it
-*   v  = not w                  inverter, threshold about vdda/2
-*   ckdco = v                   kit buffer
-* Period P = (C_X + C_bank(code))*(vdda - Vm)/I_N + C_W*Vm/I_P + gate delays:
-* linear in the code, step delta = C_LSB*(vdda - Vm)/I_N. The bank sits on
-* the nfet-starved node because the nfet unit copies the bench reference
-* closely at every corner; the pfet stage carries only the short fixed part.
-*
-* Code changes: ckdco rises when w is reset, right after x crossed Vm; x is
-* then set to vdda and held there through w's slow rise (about 2 ns). A code
-* bit that changes on ckdco's rising edge lands in that window; a bank
-* capacitor held at vdda while disconnected then joins x at its own level:
-* no charge is shared, no runt, and the new code rules the very next period.
-* en low: a = 0, x = vdda, w = vdda, ckdco = 0 (defined, stopped; the first
-* edge after en is a rising one, one x fall later).
-*
-* Ports: en (0/vdda), code0..code3 (binary, code3 MSB, from kit buffers),
-* vbn, vbp (bias gates; only gates connect), ckdco (buffered clock out).
+* dco: PRBS-stepped current-starved ring oscillator for the RSA sampler
 .subckt dco en code0 code1 code2 code3 vbn vbp ckdco vdda vssa
 
+* ---- local bias gates
+* Every edge kicks the units' gates through their overlap capacitance. The
+* gates sit behind about 100 kOhm with 0.4 pF to their own rail (40 ns, well
+* above the 6-27 ns period), so the kick stays here instead of rippling the
+* delay lines' vbn and vbp. Only gates load gn and gp, so no DC flows.
+XRgn vbn gn vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XCgn gn vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XRgp vbp gp vssa sky130_fd_pr__res_high_po w=0.35 l=100
+XCgp vdda gp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * ---- enable: NOR with the inverted enable closes the ring
+* Five inversions: a, x (slow fall), u, w (slow rise), v. With en low, x and
+* w sit at vdda and ckdco at 0, so the first edge after en is a rising one.
 x_eninv en vssa vssa vdda vdda enb sky130_fd_sc_hd__inv_1
 x_nor   enb v vssa vssa vdda vdda a sky130_fd_sc_hd__nor2_1
 
 * ---- stage 1: slow fall on x (the timing node), fast set
+* P = (C_X + C_bank(code))*(vdda - Vm)/I_N + C_W*Vm/I_P + gate delays, so
+* the period is linear in the code. The bank sits on this nfet-starved node
+* because the nfet unit copies the bench reference closely at every corner.
 * set: charges C_X + full bank (~180 fF) by 1 V in ~0.3 ns
 XMpx  x   a   vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * switch: gate at vdda while on, source near vssa: the unit keeps its headroom
 XMnsw x   a   xs   vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * unit nfet (w=2 l=2 at vbn = 10 uA), source at vssa like the bias diode
-XMns  xs  vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMns  xs  gn  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fixed part of C_X (~19 fF of MIM plus the off bank's junctions): with C_W
 * and the gate delays it sets T_MIN = P(0), >= 6 ns at ff_hot
 XCx0  x vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -49,6 +39,10 @@ Cw_x  x vssa 2f  $ estimated wire load
 * 2^k (constant RC, binary weights kept; the off gates' junctions on x are a
 * code-independent offset). While off, the bank plate is held at vdda by a
 * small pfet: x's level when the code changes.
+* The logic changes the code on ckdco's rising edge. That edge comes right
+* after x crossed Vm, and x is then held at vdda through w's slow rise
+* (about 2 ns), so a capacitor joining x shares no charge, makes no runt,
+* and the new code rules the very next period.
 x_i0 code0 vssa vssa vdda vdda cb0 sky130_fd_sc_hd__inv_1
 x_i1 code1 vssa vssa vdda vdda cb1 sky130_fd_sc_hd__inv_1
 x_i2 code2 vssa vssa vdda vdda cb2 sky130_fd_sc_hd__inv_1
@@ -94,10 +88,10 @@ Cw_u  u vssa 1f  $ estimated wire load
 * ---- stage 3: slow rise on w, fast reset
 * reset: min length, empties C_W in ~0.1 ns
 XMnw  w u vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* unit pfet (w=4 l=2 at vbp = 10 uA), source at vdda like the bias diode
-* (no gate kick into vbp), then its switch: pfet_01v8_lvt, whose low |Vt|
-* leaves the unit its headroom at ss_cold
-XMpw  ws vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* unit pfet (w=4 l=2 at vbp = 10 uA), source at vdda like the bias diode,
+* then its switch: pfet_01v8_lvt, whose low |Vt| leaves the unit its
+* headroom at ss_cold
+XMpw  ws gp  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpsw w  u   ws   vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * C_W: one MIM (~12 fF), ~1.5 ns rise to Vm; also the window for code changes
 XCw0  w vssa sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5

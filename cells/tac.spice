@@ -200,14 +200,9 @@ XMTIp m gtieb vb vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * with the inner switch on, C_H settles to vref in well under 100 ns.
 XMRS m q1b vref vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- Hold capacitor, 2 pF: two 22.4 x 22.4 um MIM plates, top plate on vtac.
-XCH1 vtac vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCH2 vtac vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* ---- Hold capacitor, about 1.8 pF: two 21 x 21 um MIM plates, top plate on
+* vtac. Below 2 pF to re-centre the gain trim: K_TAC rises as C_H falls.
+XCH1 vtac vssa sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCH2 vtac vssa sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
-Cw_q q vssa 20f $ estimated wire load
-Cw_a a vssa 5f $ estimated wire load
-Cw_m m vssa 10f $ estimated wire load
-Cw_vtac vtac vssa 10f $ estimated wire load
-Cw_rc rc vssa 2f $ estimated wire load
-Cw_rct rct vssa 2f $ estimated wire load
 .ends tac

@@ -1,54 +1,14 @@
-* vcdl: voltage-controlled delay line, 100 MHz clock in, delayed clock out.
-*
-* ports: in     clock in (0/vdda, from a kit inverter)
-*        out    delayed clock, same polarity as in; drives the combiner's
-*               input gates
-*        vctrl  control voltage, 0.15-0.8 V (line A: vb; line B: vref)
-*        vref   reference of the V-to-I (0.2 V)
-*        vbn    bias: an nfet w=2 l=2 at vbn sinks 10 uA
-*        vdda vssa
-*
-* 30 stages, each a current-starved inverter (both edges starved) followed
-* by a restoring inverter. Only the restorer looks at the starved node's
-* slow ramp; the next stage's starved switches see the restorer's sharp
-* edge, so no starved stage conducts crowbar current. A stage's delay is
-* C*Vm/Is for a rising starved node and C*(VDD - Vm)/Is for a falling one,
-* Vm the restorer's threshold.
-* Each stage is non-inverting, so two plain inverters swap the edges'
-* polarity after stage 8 and after stage 23: every clock edge, rising or
-* falling, crosses 15 falling and 15 rising starved nodes. Both edges are
-* then delayed by 15*C*VDD/Is plus the restorers: Vm, and any mismatch
-* between the pfet and nfet starving currents, cancel over the line, and
-* the pulse width inside the line drifts by at most 8 stages' rise/fall
-* difference (small: the restorer's Vm sits near VDD/2).
-*
-* V-to-I: an lvt pfet pair, M1 at vctrl and M2 at vref, each
-* fed by I0/2 = 5 uA from vdda, their sources joined by R (high_po):
-*   I2 = I0/2 + (vctrl - vref)/R_eff,  R_eff = R + 1/gm1 + 1/gm2.
-* M2's drain is folded: a fixed, bias-referenced sink Ik = 10 uA takes I2
-* and, through an nfet cascode, the rest from a pfet diode:
-*   Ic = (Ik - I0/2) - (vctrl - vref)/R_eff,  5 uA at vctrl = vref.
-* A second high_po, R3 from that diode to vssa, adds Ir = (VDD - Vsg)/R3
-* (about 2.5 uA at tt) to the diode's current, so the stages draw
-*   Is = k*(Ik - I0/2 + Ir - (vctrl - vref)/R_eff),  k = 0.57.
-* The fixed part bounds the curvature D(0.7)/D(vref) (R5). Ir grows with
-* VDD and with a low R corner, as the swing and the slope do, so the
-* curvature and D(0.7) - D(vref) hold over corners instead of following
-* C*VDD/R alone (then D(0.7)/D(vref) went 1.28 to 1.48 and the slowest
-* corner's ramps killed the clock pulse). Delay rises with vctrl.
-* Static current: 10 (pfet bias leg) + 2 x 5 (pair sources) + 5 (cascode
-* bias) + 7.5 (Ic + Ir) + 4.3 (nfet-side copy) = about 37 uA; the stages
-* add their nodes' C*VDD*f and the restorers' crowbar current during each
-* ramp.
-* Devices: 16 in the bias and V-to-I, 6 a stage (180), 4 in the swaps:
-* 200. Stages are separate instances, so each draws its own mismatch.
+* vcdl: 30 current-starved stages, a V-to-I, and a 5-bit offset trim
 
 .subckt vcdl_stage in out vp vn vdda vssa
 * switches at minimum size: they only steer Is, and their gates load the
 * previous restorer, not a starved node.
 XMP s in sp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN s in sn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* starvers, copies of the line's starving diodes (same L): Is on each edge.
+* starvers: Is on each edge. Small on purpose: a starver's channel charge
+* is shared onto s when its switch closes, a delay that Is doesn't control.
+* An nfet w=1 l=2 here, at the same currents, cut D(vref) by 12 % and
+* D(0.7) - D(vref) by 14 %.
 XMPS sp vp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.81 as=0.81 pd=6.18 ps=6.18
 XMNS sn vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * restorer: the only gate that sees the slow ramp of s; its input (with
@@ -66,64 +26,242 @@ Cw_s s vssa 0.5f $ estimated wire load
 Cw_out out vssa 0.5f $ estimated wire load
 .ends vcdl_stage
 
-.subckt vcdl in out vctrl vref vbn vdda vssa
+.subckt vcdl in out vctrl vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda vssa
 * --- bias from vbn -----------------------------------------------------------
-* one nfet unit (w=2 l=2): 10 uA out of a pfet diode w=4 l=2, so each
-* w=2 l=2 pfet copy below carries 5 uA. (A half unit, w=1, sinks about
-* 20 % less than half, from its narrow width: the unit itself is kept.)
-XMB1 pb vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* cascode gate: 5 uA into a weak nfet diode (W/L = 1/8): the fold node f
-* sits near 0.4 V, where the sink and M2 both stay saturated.
+* The devices that set I_dp below are built from the bias unit's L (2)
+* and W/L, so they copy its current over corners, with many times its
+* area for matching. The nfets at vbn (XMB1, XMK) are 4 x 4 units of
+* w=2 l=2: 16 times the area, a quarter of the mismatch. A single w=6 l=6
+* nfet sank 12.3 uA at tt where the unit sinks 9.7 uA, and 13.5 uA at
+* ss_cold; a string of six w=12 l=2 still sank 10.8 uA at ss_cold
+* (narrow-width effect). The pfets (XMB2, XMS1, XMS2) are strings of six
+* l=2 units, each six times the unit's width: 36 times the area, and
+* within 4 % of 6 x 6 arrays of the unit over corners.
+* pb: about 9 uA into the pfet diode (the stacks' body effect)
+XMB1_00 pb vbn mb1_01 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_01 mb1_01 vbn mb1_02 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_02 mb1_02 vbn mb1_03 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_03 mb1_03 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_10 pb vbn mb1_11 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_11 mb1_11 vbn mb1_12 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_12 mb1_12 vbn mb1_13 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_13 mb1_13 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_20 pb vbn mb1_21 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_21 mb1_21 vbn mb1_22 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_22 mb1_22 vbn mb1_23 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_23 mb1_23 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_30 pb vbn mb1_31 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_31 mb1_31 vbn mb1_32 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_32 mb1_32 vbn mb1_33 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB1_33 mb1_33 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2_0 pb pb mb2_1 vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB2_1 mb2_1 pb mb2_2 vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB2_2 mb2_2 pb mb2_3 vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB2_3 mb2_3 pb mb2_4 vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB2_4 mb2_4 pb mb2_5 vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMB2_5 mb2_5 pb vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* cascode gate: 5 uA into a weak nfet diode (W/L = 1/8), so the fold node f
+* sits near 0.4 V, where the sink and M2 both stay saturated
 XMB3 vcn pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_pb pb vssa 3f $ estimated wire load
 Cw_vcn vcn vssa 2f $ estimated wire load
 
 * --- V-to-I: degenerated lvt pair ----------------------------------------------
-* the pair's sources, I0/2 = 5 uA each.
-XMS1 s1 pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 s2 pb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* R between the sources: high_po w=0.35, about 0.9 kOhm/um (165 kOhm),
-* several times the pair's 1/gm, so the slope follows R. Sets the
-* curvature D(0.7)/D(vref) at 1.37-1.42 with R3 below.
+* I2 = I0/2 + (vctrl - vref)/R_eff, R_eff = R + 1/gm1 + 1/gm2
+* pair sources, I0/2 each
+XMS1_0 s1 pb ms1_1 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1_1 ms1_1 pb ms1_2 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1_2 ms1_2 pb ms1_3 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1_3 ms1_3 pb ms1_4 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1_4 ms1_4 pb ms1_5 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS1_5 ms1_5 pb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2_0 s2 pb ms2_1 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2_1 ms2_1 pb ms2_2 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2_2 ms2_2 pb ms2_3 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2_3 ms2_3 pb ms2_4 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2_4 ms2_4 pb ms2_5 vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMS2_5 ms2_5 pb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* R, about 165 kOhm: several times the pair's 1/gm, so the slope follows R
 XRD s1 s2 vdda sky130_fd_pr__res_high_po w=0.35 l=180
-* lvt pair, W/L = 10, wells at the sources: near weak inversion at 3-7 uA.
+* lvt pair near weak inversion at 3-7 uA, wells at the sources. Kept at
+* w=10 l=1: vctrl is the buffer's load, and its offset over R_eff moves
+* I_dp by only 0.4 %.
 XM1 vssa vctrl s1 s1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 f vref s2 s2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* fold: Ik = 10 uA (one nfet unit), then an nfet cascode up to the pfet
-* diode vp, which carries Ic = Ik - I2 = 5 uA at vctrl = vref.
-XMK f vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fold: Ik takes I2 and, through the cascode, Ic = Ik - I2 from the diode
+* vp (4.4 uA at vctrl = vref, tt)
+XMK_00 f vbn mk_01 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_01 mk_01 vbn mk_02 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_02 mk_02 vbn mk_03 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_03 mk_03 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_10 f vbn mk_11 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_11 mk_11 vbn mk_12 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_12 mk_12 vbn mk_13 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_13 mk_13 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_20 f vbn mk_21 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_21 mk_21 vbn mk_22 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_22 mk_22 vbn mk_23 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_23 mk_23 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_30 f vbn mk_31 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_31 mk_31 vbn mk_32 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_32 mk_32 vbn mk_33 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK_33 mk_33 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC vp vcn f vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_s1 s1 vssa 3f $ estimated wire load
 Cw_s2 s2 vssa 3f $ estimated wire load
 Cw_f f vssa 2f $ estimated wire load
 
 * --- starving bias lines ------------------------------------------------------
-* pfet diode at Ic + Ir, 1.75x the stage starver: each stage sources
-* Is = 0.57 (Ic + Ir), about 4.3 uA at vref: D(vref) near 28 ns at tt.
-XMDP vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=4.9 l=0.5 ad=1.42 as=1.42 pd=10.38 ps=10.38
-* R3: Ir = vp/R3 = (VDD - Vsg)/R3, about 2.5 uA at tt, also through the
-* diode. Ir rises with VDD, with a low R corner and at low thresholds, so
-* the fixed part of the starving current, Ik - I0/2 + Ir, follows the
-* (VDD-scaled) swing and the pair's 1/R: the curvature x = dI/I and the
-* delay's VDD factor hold over corners (D(0.7)/D(vref) 1.42/1.37/1.37 at
-* tt/ss_cold/ff_hot; without R3 it went 1.28 to 1.48, and D(0.7) - D(vref)
-* 8.5 to 16.5 ns). Same high_po as R, so both track. Ir also carries the
-* diode's threshold (lower Vsg, more Ir): a second-order term, one device
-* whose mismatch moves D(vref) by about 0.1 %.
-XR3 vp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=420
-* nfet side: a pfet copy of Is into an nfet diode like the stage's starver.
-XMCP vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.81 as=0.81 pd=6.18 ps=6.18
-XMDN vn vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decoupling of vp, 0.45 pF (15 x 15 um MIM): holds it against the
-* stages' kick-back; settles in about 10 ns with the diode. vn is held by
-* the 30 nfet starvers' own gate capacitance to vssa (about 0.1 pF) and
-* its diode: its starvers' drains swing little (the switches sit between
-* them and the node), so it needs no MIM of its own.
-XCP vdda vp sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* I_dp = Ic + Ir + I_trim, 6.0 uA at vref and mid-code (tt); each stage
+* starver carries about 0.64 I_dp, so D(vref) is near 28.7 ns at tt.
+* pfet diode: its mismatch enters both edges in full, and its Vsg can't
+* grow because vp sits only 0.1 V above f at ss_cold. So it is long and
+* wide (124 um2, gm/Id about 16), and its W/L sets the copy ratio. Its
+* gate and XMCP's hold vp against the stages' kick-back without a MIM.
+* The price is a slower vp: after a control step vn settles to 0.1 % in
+* 156 ns at tt, against 96 ns with the first cut's small diode and MIM.
+XMDP vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=59 l=2.1 ad=17.1 as=17.1 pd=118.6 ps=118.6
+* R3: Ir = (VDD - Vsg)/R3, about 1.0 uA at tt, also through the diode. Ir
+* rises with VDD and with a low R corner, so the fixed part of the
+* starving current follows the swing and 1/R, and the curvature
+* D(0.7)/D(vref) holds over corners. Its length sets that curvature.
+XR3 vp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=740
+* nfet side: a long pfet copy of I_dp (132 um2) into an nfet diode of
+* 7 strings of 7 stage starver units in series. A single long nfet diode
+* gave the stages 0.12 to 0.24 of its current over corners (short nfets
+* have a higher threshold); the units hold that ratio within 2 % with
+* 49 units' area.
+XMCP vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=47 l=2.8 ad=13.6 as=13.6 pd=94.58 ps=94.58
+XMDN_00 vn vn mdn_01 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_01 mdn_01 vn mdn_02 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_02 mdn_02 vn mdn_03 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_03 mdn_03 vn mdn_04 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_04 mdn_04 vn mdn_05 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_05 mdn_05 vn mdn_06 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_06 mdn_06 vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_10 vn vn mdn_11 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_11 mdn_11 vn mdn_12 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_12 mdn_12 vn mdn_13 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_13 mdn_13 vn mdn_14 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_14 mdn_14 vn mdn_15 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_15 mdn_15 vn mdn_16 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_16 mdn_16 vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_20 vn vn mdn_21 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_21 mdn_21 vn mdn_22 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_22 mdn_22 vn mdn_23 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_23 mdn_23 vn mdn_24 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_24 mdn_24 vn mdn_25 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_25 mdn_25 vn mdn_26 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_26 mdn_26 vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_30 vn vn mdn_31 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_31 mdn_31 vn mdn_32 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_32 mdn_32 vn mdn_33 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_33 mdn_33 vn mdn_34 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_34 mdn_34 vn mdn_35 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_35 mdn_35 vn mdn_36 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_36 mdn_36 vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_40 vn vn mdn_41 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_41 mdn_41 vn mdn_42 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_42 mdn_42 vn mdn_43 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_43 mdn_43 vn mdn_44 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_44 mdn_44 vn mdn_45 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_45 mdn_45 vn mdn_46 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_46 mdn_46 vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_50 vn vn mdn_51 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_51 mdn_51 vn mdn_52 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_52 mdn_52 vn mdn_53 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_53 mdn_53 vn mdn_54 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_54 mdn_54 vn mdn_55 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_55 mdn_55 vn mdn_56 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_56 mdn_56 vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_60 vn vn mdn_61 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_61 mdn_61 vn mdn_62 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_62 mdn_62 vn mdn_63 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_63 mdn_63 vn mdn_64 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_64 mdn_64 vn mdn_65 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_65 mdn_65 vn mdn_66 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDN_66 mdn_66 vn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_vn vn vssa 20f $ estimated wire load
 Cw_vp vp vssa 20f $ estimated wire load
+
+* --- offset trim ----------------------------------------------------------------
+* I_trim = code x I_lsb, sunk from vp: a higher code gives more current and a
+* shorter delay, and mid-code 16 is part of the nominal I_dp. XMTR sources
+* 16 I_lsb from pb into 16 nfet unit diodes, and bit k switches 2^k units
+* onto vp. XMTR's length sets the step. The units run in weak inversion
+* near 40 nA, w=1 l=4 for matching.
+XMTR vt pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_0 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_1 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_2 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_3 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_4 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_5 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_6 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_7 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_8 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_9 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_10 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_11 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_12 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_13 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_14 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD_15 vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_vt vt vssa 5f $ estimated wire load
+* static bits through two kit inverters each
+xtn0 otrim0 vssa vssa vdda vdda tn0 sky130_fd_sc_hd__inv_1
+xtp0 tn0 vssa vssa vdda vdda tp0 sky130_fd_sc_hd__inv_1
+xtn1 otrim1 vssa vssa vdda vdda tn1 sky130_fd_sc_hd__inv_1
+xtp1 tn1 vssa vssa vdda vdda tp1 sky130_fd_sc_hd__inv_1
+xtn2 otrim2 vssa vssa vdda vdda tn2 sky130_fd_sc_hd__inv_1
+xtp2 tn2 vssa vssa vdda vdda tp2 sky130_fd_sc_hd__inv_1
+xtn3 otrim3 vssa vssa vdda vdda tn3 sky130_fd_sc_hd__inv_1
+xtp3 tn3 vssa vssa vdda vdda tp3 sky130_fd_sc_hd__inv_1
+xtn4 otrim4 vssa vssa vdda vdda tn4 sky130_fd_sc_hd__inv_1
+xtp4 tn4 vssa vssa vdda vdda tp4 sky130_fd_sc_hd__inv_1
+* switches at l=0.5, so their off leakage stays small against I_lsb at ff_hot
+* bit 0: 1 unit
+XMSW0 vp tp0 t0 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMT0_0 t0 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bit 1: 2 units
+XMSW1 vp tp1 t1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMT1_0 t1 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1_1 t1 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bit 2: 4 units
+XMSW2 vp tp2 t2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMT2_0 t2 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2_1 t2 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2_2 t2 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2_3 t2 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bit 3: 8 units
+XMSW3 vp tp3 t3 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMT3_0 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_1 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_2 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_3 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_4 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_5 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_6 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT3_7 t3 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bit 4: 16 units
+XMSW4 vp tp4 t4 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMT4_0 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_1 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_2 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_3 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_4 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_5 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_6 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_7 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_8 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_9 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_10 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_11 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_12 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_13 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_14 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4_15 t4 vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * --- the line: 30 stages, polarity swapped after stages 8 and 23 ------------
 xs1 in n1 vp vn vdda vssa vcdl_stage

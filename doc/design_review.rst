@@ -1,43 +1,179 @@
-Second review of the plan: cases that held
-==========================================
+Design review findings
+======================
 
-Two cases came from a second reading of the plan and the specification (no
-simulation was made for that reading). Each was checked here with the
-shortest run that shows it; the answer and its state are below. The first
-review's findings, R1-R12, are in ``docs/review.md``.
+Every finding of the plan's reviews, with what we did about it and the run
+that shows it. R1-R12 come from the review of the first plan, C1-C2 from a
+second reading of it, S1-S6 from the review of the first circuit that
+converted, and T1-T5 from the review of the plan as changed after that. A
+finding whose run has not shown its fix yet stands in ``signoff/pending``
+as ``review_<id>``. Figures are schematic unless the row says extracted;
+"CI" is the run of ``.ci/run`` named in the README.
 
-1. Every conversion replayed the same random sequence
-------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 32 27
 
-The case held for the plan: the logic's only reset reloaded the LFSR's seed,
-and control in the CK_IN domain starts the oscillator at a fixed clock phase,
-so successive conversions of one interval sampled nearly the same phases and
-their sampling errors (about 0.06 T at one sigma over 64 samples) repeated
-instead of averaging out. Neither the ``inl`` row (sampling noise excluded)
-nor ``sigma_25ns`` (which shrinks when errors repeat) would have shown it.
-
-Answer (fixed): the logic has two asynchronous resets. ``por_n``, at power-up
-only, seeds the LFSR; ``rst_n``, before each conversion, clears only the
-counters, the synchroniser and the window pipeline. The LFSR is frozen from
-``done`` until the next count starts, so the next conversion continues the
-sequence. Shown by ``make -C rtl test`` (tests/rtl/tb_daprsa_logic.sv: two
-conversions with a counters-only reset give different code sequences, and the
-LFSR is not re-seeded).
-
-2. The tester's trim search used voltages a tester can't reach
---------------------------------------------------------------
-
-The case held for the plan: the trim rule shared by the ``transfer`` bench
-and the model's tester sequence needs vtac at two codes and a stepped line
-control, which the macro has on no pin; a tester has only N_Y/N_DCO. At a
-high-gain corner a first trial at code 16 can read a wrapped duty (45 ns
-giving about 1.2 T reads 0.2), and the search then climbs to code 31.
-
-Answer (not built yet): the ``transfer`` bench is a characterisation bench
-with access to internal nodes; its search predicts from unwrapped block runs
-and its whole-chain verification reads a falling duty or missing edges as too
-much gain (``benches/trimsearch.py``, tests in ``tests/test_trimsearch.py``).
-The tester sequence belongs to the real-number model (stage 3) and must use
-pins and counts only: measure 5 and 45 ns at code 0 first, where tau can't
-wrap, predict the other codes from that, binary-search the prediction, then
-verify by counts. It stands in ``signoff/pending`` as ``review2_tester_trim``.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its state
+   * - R1
+     - After trim, tau/T(50 ns) about 0.71 at ff_hot and above 1.6 T at
+       ss_cold: the line's gain spanned more than the trim.
+     - high
+     - Each line compares vctrl with vref in a degenerated lvt pair, its tail
+       from ``bias``, so K_DL goes as C·VDD/R; 5-bit gain trim of 2.24x.
+     - ``transfer`` rows at every corner (CI). K_DL per corner comes with
+       the model (stage 3).
+   * - R2
+     - tau/T(2 ns) 0.035-0.044 in the mismatch run and at ff_hot.
+     - high
+     - Pedestal t_ped in the TAC; the offset trim of line B sets tau at
+       25 ns and gain code 0 to 0.30, which puts 2 ns near 0.1-0.2 T.
+     - ``taut_2ns`` and ``taut_2ns_mismatch`` (CI).
+   * - R3
+     - tau0 about 0 because STOP opened the T-switch before the pedestal
+       charged C_H.
+     - high
+     - One INT edge at STOP + t_ped, then steer to the dump, inner switch
+       open, outer open, middle node to vb.
+     - ``convert`` prints ev1-ev4 and ev_order = 1 (CI).
+   * - R4
+     - A two-point trim rule ran to code 31 at a high-gain corner.
+     - high
+     - Prediction from chain readings, MSB-first search, verification on the
+       chain; the tester's own rule belongs to the model.
+     - ``tests/test_trimsearch.py``, ``tests/test_transfer_main.py``;
+       the model's tester case with a code in 0-5 is stage 3.
+   * - R5
+     - A least-squares cubic left 0.6 % FS INL with D(0.7)/D(0.2) about 3.
+     - medium
+     - A fixed bias-referenced current and a VDD-following current in
+       parallel with the V-to-I bound D(0.7 V)/D(vref) to 1.5.
+     - ``benches/blocks/vcdl_edges.sp`` at every corner; the fit's residual
+       is the model's (stage 3).
+   * - R6
+     - 65 ns read as 2.5 ns, a missing STOP railed vtac, STOP before START
+       gave tau of 0; none flagged.
+     - high
+     - One-shot edge detector and a time-out from START; flags in the logic
+       (stage 3). No voltage clamp: a device that goes from negligible
+       leakage to all of I_T between 0.70 and 0.75 V is not available.
+     - ``events`` bench at every corner (CI): every event followed by a
+       clean conversion; the 0.75 V bound on a missing STOP is not met.
+   * - R7
+     - An armed wait of 1 ms at 105 C moved C_H by up to 16 mV.
+     - high
+     - C_H held at vref through the reset path until START.
+     - ``droop`` prints armwait_mv (CI).
+   * - R8
+     - A second conversion returned stale counts; N_Y's window lagged.
+     - high
+     - Asynchronous resets only while the oscillator is stopped; N_Y's
+       enable delayed by the synchroniser.
+     - ``make -C rtl test``; ``convert`` prints ndco = 64 (CI).
+   * - R9
+     - A dynamic sampler's output decayed during a long clock-low phase at
+       ff_hot.
+     - high
+     - The sampler is the kit's static dfxtp.
+     - ``events`` prints q_hold_err_v with the clock low for 1 us, every
+       corner (CI).
+   * - R10
+     - Hold slack of the sampler-to-synchroniser path unknown.
+     - medium
+     - The sampler is instantiated in the logic, so the flow times it.
+     - flow hold-slack rows (stage 3).
+   * - R11
+     - 2^14 samples took 330-400 us at ss_cold, past the droop budget.
+     - medium
+     - T_MIN >= 6 ns, mean near 15 ns; mean <= 18 ns bounded at 105 C only
+       (T5).
+     - ``osc`` prints t_min_ns, mean_ns and conv_us (CI).
+   * - R12
+     - Trim searches alone took 25-50 minutes of CI.
+     - medium
+     - Fewer, shorter chain runs (see S4).
+     - CI wall time in the README.
+   * - C1
+     - Every conversion replayed the same random sequence.
+     - high
+     - ``por_n`` alone seeds the LFSR, ``rst_n`` clears the counters, the
+       LFSR holds from ``done`` to the next count.
+     - ``make -C rtl test`` (two conversions continue the sequence).
+   * - C2
+     - The tester's trim rule needed internal voltages.
+     - medium
+     - The tester sequence uses pins and counts only; it is the model's.
+     - model tester cases (stage 3).
+   * - S1
+     - Line pair at equal control: sigma(D_A - D_B) = 2.8 ns; six of ten
+       samples failed a mismatch row.
+     - high
+     - Longer current-setting devices in each line; a 5-bit bipolar offset
+       trim on line B, searched before the gain.
+     - ``make pair`` and the ``pair_sigma`` row (CI); both mismatch rows.
+   * - S2
+     - Gain codes 16 / 26 / 14 left codes 0-13 unused and ss_cold 5 codes
+       of room.
+     - medium
+     - C_H from 2.0 to 1.8 pF.
+     - ``trim_centred`` and ``trim_centred_mismatch`` rows (CI).
+   * - S3
+     - Mean oscillator period 20.5 ns at ss_cold: 336 us for 2^14 samples.
+     - medium
+     - Bounded where the die is at 105 C (T5): 14.6 ns at ff_hot and
+       17.6 ns at ss, 1.62 V, 105 C.
+     - ``osc_mean_hot`` row (CI); the crossing in ``doc/crossings.md``.
+   * - S4
+     - ``transfer`` took 20-39 CPU minutes a corner and refused mismatch
+       samples.
+     - high
+     - One line run of three short decks and one verification round; the
+       line run at twice the step.
+     - ``transfer`` prints cpu_s; still above the 10-minute budget.
+   * - S5
+     - The benches' 0.1 ns step at reltol 3e-3 read 2 ns 0.015 T off.
+     - high
+     - Largest step 25 ps, reltol 5e-4, trtol 1, KLU in every deck that
+       reads edges.
+     - ``make convergence``, ``doc/convergence.md``.
+   * - S6
+     - The oscillator kicked vbn by 10-11 mV.
+     - medium
+     - The oscillator's starved gates sit behind 100 kOhm and 0.4 pF of
+       their own (ripple down 33-40x).
+     - ``osc_kick`` row: convert's duty with the oscillator on less its duty
+       in the hold (CI).
+   * - T1
+     - The model, fed by single-edge block runs, would read 0.1 T low.
+     - high
+     - Cause found: a starved stage's delay depends on the edge before it,
+       so a clocked line is slower than a single edge. The line run is the
+       clocked chain itself.
+     - ``gap_50ns`` and ``gap_2ns`` rows (CI); ``doc/failures.md``.
+   * - T2
+     - A two-point rule from code 0 asked for 1.5-1.9x the gain.
+     - high
+     - Binary search on 50 ns counts; the two-point rule only picks the
+       start.
+     - model tester cases (stage 3).
+   * - T3
+     - A 5 ns offset reading wrapped on a die with -1.2 ns of line offset.
+     - high
+     - The offset is read at 25 ns and gain code 0 (tau/T near 0.3); every
+       line-run reading sits clear of both wraps for +-0.22 T.
+     - ``tests/test_transfer_main.py`` (offsets at both ends, a die that
+       wraps at 5 ns); both mismatch rows.
+   * - T4
+     - With the lines full of edges, 25 and 50 ns read under-range.
+     - medium
+     - CK_IN launched into empty lines at the hold; flags from the first
+       edges.
+     - logic bench and events bench flag cases (stage 3).
+   * - T5
+     - An 18 ns bound at every corner forced delta below 1 ns.
+     - medium
+     - The bound holds at 105 C only; the ss_cold time is recorded.
+     - ``osc_mean_hot`` row; ``osc`` prints conv_us at ss_cold.

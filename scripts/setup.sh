@@ -18,7 +18,7 @@ python3 -c 'import numpy' 2>/dev/null || python3 -m pip install -q numpy
 python3 -c 'import pytest' 2>/dev/null || python3 -m pip install -q pytest
 
 missing=0
-for cmd in ngspice iverilog vvp signoff; do
+for cmd in ngspice iverilog vvp magic netgen klayout signoff; do
   if ! command -v "$cmd" >/dev/null 2>&1; then
     echo "setup: $cmd is not on PATH; daprsa needs it" >&2
     missing=1

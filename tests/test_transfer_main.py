@@ -1,6 +1,4 @@
-"""The transfer bench's whole flow on synthetic runs: block runs, search,
-whole-chain verification, printed figures. ngspice is replaced by a model
-with a known answer."""
+"""The transfer bench's flow on synthetic chain runs with a known answer."""
 import os
 
 import numpy as np
@@ -9,81 +7,73 @@ import pytest
 import transfer
 
 T = 10e-9
+STEP = 0.0148          # tau/T per offset code
 
 
-def vb_true(code, dt, gain):
-    return 0.2 + gain * 0.34e-6 * (25 + code) * (dt + 8.0) * 1e-9 / 2e-12
+def vb_true(code, dt, gain=1.0):
+    return 0.2 + gain * 0.34e-6 * (25 + code) * (dt + 10.0) * 1e-9 / 1.76e-12
 
 
-def tau_true(v):
-    """Line pair: tau(vctrl) in s, convex."""
+def line_true(v):
+    """tau/T against vb at mid offset code, convex."""
     x = v - 0.2
-    return (20e-9 * x + 10e-9 * x * x)
+    return 0.02 + 1.6 * x + 0.9 * x * x
 
 
 def wave(path, columns, t):
     with open(path, "w") as f:
         for k in range(len(t)):
-            f.write(" ".join(f"{t[k]:.6e} {c[k]:.4f}" for c in columns) + "\n")
+            f.write(" ".join(f"{t[k]:.6e} {c[k]:.5f}" for c in columns) + "\n")
 
 
-def square(t, edges):
-    v = np.zeros_like(t)
-    level = 0.0
-    for e in edges:
-        level = 1.8 - level
-        v = np.where(t >= e, level, v)
-    return v
-
-
-def fake(monkeypatch, tmp_path, gain=1.0, wrap_at=None, chain_shift=0.0):
+def fake(monkeypatch, tmp_path, gain=1.0, offset=0.0, verify_shift=0.0):
+    """ngspice replaced: each conversion's cktau has the model's duty."""
     captured = {}
-    real_chain = transfer.deck_chain
+    real = transfer.deck_chain
 
-    def deck_chain(header, netlist, vdd, cycles):
-        deck, marks = real_chain(header, netlist, vdd, cycles)
-        captured["cycles"], captured["marks"] = list(cycles), marks
+    def deck_chain(header, netlist, vdd, conversions, **kw):
+        deck, marks = real(header, netlist, vdd, conversions, **kw)
+        captured[deck] = (list(conversions), marks)
         return deck, marks
 
     def run(deck, workdir, name):
         os.makedirs(workdir, exist_ok=True)
         if name == "tac":
-            keys = [(c, d) for c in transfer.TAC_CODES for d in transfer.TAC_DTS]
-            return {f"vb{k}": vb_true(c, d, gain) for k, (c, d) in enumerate(keys)}
-        if name == "lines":
-            step = 240e-9
-            t = np.arange(0, len(transfer.STEP_V) * step, 50e-12)
-            ins, a, b = [], [], []
-            for i, v in enumerate(transfer.STEP_V):
-                t0 = i * step
-                for e in (t0 + 90e-9, t0 + 150e-9):
-                    ins.append(e)
-                    b.append(e + 30e-9)
-                    a.append(e + 30e-9 + tau_true(v))
-            wave(os.path.join(workdir, "lines_wave.txt"),
-                 [square(t, ins), square(t, a), square(t, b)], t)
-            return {}
-        # a chain run: cktau with the duty the chosen code gives
-        cyc = transfer.CHAIN_CYCLE
-        cycles, marks = captured["cycles"], captured["marks"]
-        t = np.arange(0, len(cycles) * cyc, 50e-12)
-        v = np.zeros_like(t)
-        for (c, dt), (tp, t0) in zip(cycles, marks):
-            d = (tau_true(vb_true(c, dt, gain)) / T + chain_shift) % 1.0
-            if wrap_at is not None and c >= wrap_at and dt == 50.0:
-                d = 0.05
-            m = (t >= t0) & (t < t0 + cyc)
-            ph = np.mod(t - 0.3e-9, T) / T
-            v = np.where(m & (ph < d), 1.8, v)
-        wave(os.path.join(workdir, "chain_wave.txt"), [v], t)
-        return {}
+            conversions, marks = tac_captured[deck]
+            t = np.arange(0, marks[-1][2][-1][2] + 1e-9, 1e-9)
+            vb = np.zeros_like(t)
+            for (code, dt, _), (t0, _, reads) in zip(conversions, marks):
+                vb = np.where((t > t0) & (t <= reads[-1][2]), vb_true(code, dt, gain), vb)
+            wave(os.path.join(workdir, "tac_wave.txt"), [vb], t)
+            return
+        conversions, marks = captured[deck]
+        t = np.arange(0, marks[-1][2][-1][2] + 1e-9, 25e-12)
+        ck, vb = np.zeros_like(t), np.zeros_like(t)
+        shift = verify_shift if name.startswith("verify") else 0.0
+        for (code, dt, otrims), (t0, _, reads) in zip(conversions, marks):
+            v = vb_true(code, dt, gain)
+            vb = np.where((t > t0) & (t <= reads[-1][2]), v, vb)
+            for otrim, (t_switch, _, t_to) in zip(otrims, reads):
+                d = (line_true(v) + (otrim - 16) * STEP + offset + shift) % 1.0
+                m = (t > t_switch) & (t <= t_to)
+                ph = np.mod(t - 0.3e-9, T) / T
+                ck = np.where(m & (ph < d), 1.8, ck)
+        wave(os.path.join(workdir, "chain_wave.txt"), [ck, vb], t)
+
+    tac_captured = {}
+    real_tac = transfer.deck_tac
+
+    def deck_tac(header, netlist, vdd):
+        deck, conversions, marks = real_tac(header, netlist, vdd)
+        tac_captured[deck] = (conversions, marks)
+        return deck, conversions, marks
 
     monkeypatch.setattr(transfer, "run", run)
     monkeypatch.setattr(transfer, "deck_chain", deck_chain)
+    monkeypatch.setattr(transfer, "deck_tac", deck_tac)
     for k, val in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}.items():
         monkeypatch.setenv(k, val)
-    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
 
 
 def figures(capsys):
@@ -91,57 +81,98 @@ def figures(capsys):
     return {l.split(" = ")[0]: float(l.split(" = ")[1]) for l in out.splitlines() if " = " in l}
 
 
-def best_code(gain):
-    return min(range(32), key=lambda c: abs(tau_true(vb_true(c, 50.0, gain)) / T - 0.85))
+def expected(gain=1.0, offset=0.0):
+    """The codes the rule gives on the noiseless model."""
+    read = line_true(vb_true(0, 25.0, gain)) + offset
+    otrim = min(max(16 + int(round((0.30 - read) / STEP)), 0), 31)
+    tau = lambda c, dt: line_true(vb_true(c, dt, gain)) + (otrim - 16) * STEP + offset
+    code = min(range(32), key=lambda c: abs(tau(c, 50.0) - 0.85))
+    return otrim, code, tau
 
 
 def test_known_answer(monkeypatch, tmp_path, capsys):
     fake(monkeypatch, tmp_path)
     transfer.main()
     f = figures(capsys)
-    code = int(f["trim_code"])
-    err = lambda c: abs(tau_true(vb_true(c, 50.0, 1.0)) / T - 0.85)
-    # the best code, or one whose reading ties it within the duty's 50 ps grid
-    assert err(code) <= err(best_code(1.0)) + 0.005
-    # the synthetic waves sit on a 50 ps grid: 0.005 T
-    assert f["taut_50ns"] == pytest.approx(tau_true(vb_true(code, 50.0, 1.0)) / T, abs=6e-3)
-    assert f["taut_2ns"] == pytest.approx(tau_true(vb_true(code, 2.0, 1.0)) / T, abs=6e-3)
-    assert f["curv_ratio"] == pytest.approx((30 + tau_true(0.7) * 1e9) / 30, abs=1e-3)
+    otrim, code, tau = expected()
+    assert f["otrim_code"] == otrim
+    assert abs(f["trim_code"] - code) <= 1
+    assert f["taut_50ns"] == pytest.approx(tau(f["trim_code"], 50.0), abs=4e-3)
+    assert f["taut_2ns"] == pytest.approx(tau(f["trim_code"], 2.0), abs=4e-3)
+    assert f["offset_step_t"] == pytest.approx(STEP, abs=5e-4)
+    # a straight line through two points of a strongly convex line: the
+    # prediction's error, which the gap figures report
+    assert 0 < f["gap_50ns"] < 0.02 and 0 < f["gap_2ns"] < 0.06
+    assert f["chain_rounds"] == 1
 
 
-def test_twice_the_gain_lowers_the_code(monkeypatch, tmp_path, capsys):
-    fake(monkeypatch, tmp_path, gain=1.6)
+@pytest.mark.parametrize("offset", [-0.21, 0.21])
+def test_offsets_at_both_ends(monkeypatch, tmp_path, capsys, offset):
+    fake(monkeypatch, tmp_path, offset=offset)
     transfer.main()
     f = figures(capsys)
-    assert abs(f["trim_code"] - best_code(1.6)) <= 1
-    assert f["trim_code"] < best_code(1.0) - 5
+    otrim, _, _ = expected(offset=offset)
+    assert f["otrim_code"] == otrim
+    assert (f["otrim_code"] < 6) if offset > 0 else (f["otrim_code"] > 26)
+    assert 0.80 <= f["taut_50ns"] <= 0.90
+    assert f["taut_2ns"] >= 0.05
 
 
-def test_wrapped_neighbour_is_refused(monkeypatch, tmp_path, capsys):
-    want = best_code(1.0)
-    fake(monkeypatch, tmp_path, wrap_at=want)
+def test_negative_offset_that_wraps_at_5ns(monkeypatch, tmp_path, capsys):
+    # at mid offset and gain code 0 this die reads 5 ns below zero, so a
+    # reading there would wrap to about 1; the search reads at 25 ns
+    assert line_true(vb_true(0, 5.0)) - 0.16 < 0
+    fake(monkeypatch, tmp_path, offset=-0.16)
     transfer.main()
     f = figures(capsys)
-    assert f["trim_code"] < want
+    assert f["otrim_code"] > 16
+    assert 0.80 <= f["taut_50ns"] <= 0.90 and f["taut_2ns"] >= 0.05
 
 
-def test_mismatch_sample_is_refused_plainly(monkeypatch, tmp_path):
+def test_more_gain_lowers_the_code(monkeypatch, tmp_path, capsys):
+    fake(monkeypatch, tmp_path, gain=1.3)
+    transfer.main()
+    high = figures(capsys)
+    fake(monkeypatch, tmp_path, gain=1.0)
+    transfer.main()
+    nominal = figures(capsys)
+    assert high["trim_code"] < nominal["trim_code"] - 4
+    assert abs(high["trim_code"] - expected(gain=1.3)[1]) <= 1
+
+
+def test_chain_above_the_prediction_takes_a_second_round(monkeypatch, tmp_path, capsys):
+    fake(monkeypatch, tmp_path, verify_shift=0.08)
+    transfer.main()
+    f = figures(capsys)
+    assert f["chain_rounds"] == 2
+    assert 0.80 <= f["taut_50ns"] <= 0.90
+    assert f["gap_50ns"] == pytest.approx(0.08, abs=0.01)
+
+
+def test_offset_past_the_trim_range_fails(monkeypatch, tmp_path):
+    # 0.5 T of offset: the step reading wraps, so no prediction stands
+    fake(monkeypatch, tmp_path, offset=0.5)
+    with pytest.raises((SystemExit, transfer.SearchError)):
+        transfer.main()
+
+
+def test_garbled_wave_fails(monkeypatch, tmp_path):
     fake(monkeypatch, tmp_path)
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    real_run = transfer.run
+
+    def garble(deck, workdir, name):
+        real_run(deck, workdir, name)
+        with open(os.path.join(workdir, "chain_wave.txt"), "a") as f:
+            f.write("1.0e-6 x 2 3\n")
+
+    monkeypatch.setattr(transfer, "run", garble)
+    with pytest.raises(Exception) as exc:
+        transfer.main()
+    assert "unparsed" in str(exc.value) or "columns" in str(exc.value)
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit) as exc:
         transfer.main()
-    assert "not run" in str(exc.value)
-
-
-def test_chain_reading_above_the_prediction(monkeypatch, tmp_path, capsys):
-    # the combiner and the running clock add 0.9 ns: the verification must
-    # move the code down by about four steps, and still read 2 ns there
-    fake(monkeypatch, tmp_path, chain_shift=0.09)
-    transfer.main()
-    f = figures(capsys)
-    code = int(f["trim_code"])
-    err = lambda c: abs(tau_true(vb_true(c, 50.0, 1.0)) / T + 0.09 - 0.85)
-    assert err(code) <= min(err(c) for c in range(32)) + 0.005
-    assert f["taut_50ns"] == pytest.approx(0.85, abs=0.02)
-    assert f["taut_2ns"] == pytest.approx(tau_true(vb_true(code, 2.0, 1.0)) / T + 0.09, abs=6e-3)
-    assert f["chain_rounds"] <= 3
+    assert "SIGNOFF_HEADER" in str(exc.value)

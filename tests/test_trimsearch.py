@@ -1,10 +1,8 @@
 import pytest
 
-from trimsearch import (LineCurve, SearchError, TacFit, Verified, decide,
-                        neighbour, predictor, sar_search, unwrap_duty,
-                        wrapped_codes)
+from trimsearch import LineCurve, SearchError, VbFit, offset_code, sar_search
 
-VREF, IU, CH, K0, TPED = 0.2, 0.34e-6, 2e-12, 25, 6.0
+VREF, IU, CH, K0, TPED = 0.2, 0.34e-6, 1.76e-12, 25, 6.0
 
 
 def vb_true(code, dt):
@@ -12,58 +10,72 @@ def vb_true(code, dt):
     return VREF + IU * (K0 + code) * (dt + TPED) * 1e-9 / CH
 
 
-def fit():
-    runs = {(c, d): vb_true(c, d) for c in (0, 31) for d in (5.0, 45.0)}
-    return TacFit(0, 31, 5.0, 45.0, runs)
+def fit(points=((0, 5.0), (0, 45.0), (31, 5.0), (31, 30.0))):
+    return VbFit([(c, d, vb_true(c, d)) for c, d in points])
 
 
-def test_tacfit_known_answer():
+def test_vbfit_known_answer():
     f = fit()
-    assert f.vb_at(16, 50.0) == pytest.approx(vb_true(16, 50.0), abs=1e-9)
-    assert f.vb_at(16, 0.0) == pytest.approx(vb_true(16, 0.0), abs=1e-9)
-    # K_TAC at code 16: 0.34 uA * 41 / 2 pF = 6.97 mV/ns
-    assert f.gain(16) * 1e3 == pytest.approx(6.97, abs=0.01)
+    assert f(12, 50.0) == pytest.approx(vb_true(12, 50.0), abs=1e-9)
+    assert f(12, 0.0) == pytest.approx(vb_true(12, 0.0), abs=1e-9)
+    # K_TAC at code 12: 0.34 uA * 37 / 1.76 pF = 7.15 mV/ns
+    assert f.gain(12) * 1e3 == pytest.approx(7.148, abs=0.01)
 
 
-def test_tacfit_refuses_bad_runs():
-    runs = {(c, d): vb_true(c, d) for c in (0, 31) for d in (5.0, 45.0)}
-    del runs[(31, 45.0)]
-    with pytest.raises(SearchError):
-        TacFit(0, 31, 5.0, 45.0, runs)
-    swapped = {(c, d): vb_true(31 - c, d) for c in (0, 31) for d in (5.0, 45.0)}
+def test_vbfit_refuses_bad_runs():
+    with pytest.raises(SearchError):      # one interval at code 31
+        fit(((0, 5.0), (0, 25.0), (31, 25.0)))
+    with pytest.raises(SearchError):      # one code only
+        fit(((0, 5.0), (0, 25.0), (0, 45.0)))
+    swapped = [(c, d, vb_true(31 - c, d)) for c, d in ((0, 5.0), (0, 45.0), (31, 5.0), (31, 45.0))]
     with pytest.raises(SearchError):      # gain falling with the code: swapped bits
-        TacFit(0, 31, 5.0, 45.0, swapped)
-
-
-def test_unwrap():
-    assert unwrap_duty([0.98, 0.05, 0.5, 0.95, 0.1]) == pytest.approx(
-        [-0.02, 0.05, 0.5, 0.95, 1.1])
+        VbFit(swapped)
     with pytest.raises(SearchError):
-        unwrap_duty([0.1, 1.2])
+        VbFit([(0, 5.0, float("nan")), (0, 45.0, 0.3), (31, 5.0, 0.3), (31, 45.0, 0.9)])
+    with pytest.raises(SearchError):      # vb falling with the interval
+        VbFit([(0, 5.0, 0.5), (0, 45.0, 0.3), (31, 5.0, 0.6), (31, 45.0, 0.4)])
+    bent = [(c, d, vb_true(c, d) + (0.01 if (c, d) == (0, 25.0) else 0.0))
+            for c, d in ((0, 5.0), (0, 25.0), (0, 45.0), (31, 5.0), (31, 30.0))]
+    with pytest.raises(SearchError):      # 10 mV off a straight line in dt
+        VbFit(bent)
+
+
+def test_offset_code_known_answer_and_sign():
+    # read 0.41 at mid-code, 0.015 T a code: 0.30 is 7.3 codes down
+    assert offset_code(0.41, 0.015, 0.30, 16) == 9
+    assert offset_code(0.19, 0.015, 0.30, 16) == 23
+    assert offset_code(0.30, 0.015, 0.30, 16) == 16
+    # ends of the range
+    assert offset_code(0.9, 0.015, 0.30, 16) == 0
+    assert offset_code(-0.2, 0.015, 0.30, 16) == 31
+    with pytest.raises(SearchError):
+        offset_code(0.4, -0.015, 0.30, 16)
+    with pytest.raises(SearchError):
+        offset_code(0.4, float("nan"), 0.30, 16)
 
 
 def line():
     # a convex line: tau/T = 2.0 (v - vref) + 2.0 (v - vref)^2
     v = [0.2 + 0.1 * i for i in range(7)]
-    taut = [2.0 * (x - VREF) + 2.0 * (x - VREF) ** 2 for x in v]
-    return LineCurve.from_steps(v, [t % 1.0 for t in taut])
+    return LineCurve.from_taus(v, [2.0 * (x - VREF) + 2.0 * (x - VREF) ** 2 for x in v])
 
 
-def test_linecurve_unwraps_and_interpolates():
+def test_linecurve_interpolates():
     lc = line()
-    # 0.7 V gives 1.0 + 0.5 = 1.5 T, read modulo 1 as 0.5 and unwrapped
     assert lc(0.7) == pytest.approx(1.5, abs=1e-9)
-    # between the 0.1 V steps the monotone cubic keeps the curvature: a
-    # straight line would read 0.46 + 0.005 too high at 0.45 V
+    # between the 0.1 V points the monotone cubic keeps the curvature: a
+    # straight line would read 0.005 too high at 0.45 V
     assert lc(0.45) == pytest.approx(0.5 + 2 * 0.25 ** 2, abs=3e-3)
     assert lc(0.9) == pytest.approx(2 * 0.7 + 2 * 0.7 ** 2, abs=0.05)
 
 
 def test_linecurve_refuses_falling_line():
     with pytest.raises(SearchError):
-        LineCurve.from_steps([0.2, 0.3, 0.4, 0.5], [0.1, 0.3, 0.2, 0.4])
+        LineCurve.from_taus([0.2, 0.3, 0.4, 0.5], [0.1, 0.3, 0.2, 0.4])
     with pytest.raises(SearchError):
-        LineCurve.from_steps([0.2, 0.3, 0.4, 0.5], [0.1, None, None, 0.4])
+        LineCurve.from_taus([0.2, 0.4, 0.3, 0.5], [0.1, 0.2, 0.3, 0.4])
+    with pytest.raises(SearchError):
+        LineCurve.from_taus([0.2, 0.3, 0.4], [0.1, 0.2, 0.3])
 
 
 def test_sar_known_answer():
@@ -76,59 +88,8 @@ def test_sar_known_answer():
 
 
 def test_sar_on_predicted_chain():
-    pred = predictor(fit(), line())
+    f, lc = fit(), line()
+    pred = lambda c: lc(f(c, 50.0)) - 0.3
     c = sar_search(pred)
     assert abs(pred(c) - 0.85) <= abs(pred(c - 1) - 0.85)
     assert abs(pred(c) - 0.85) <= abs(pred(c + 1) - 0.85)
-    n = neighbour(c, pred)
-    assert abs(n - c) == 1
-    assert (pred(n) - 0.85) * (pred(c) - 0.85) <= 0
-
-
-def test_wrap_reads_as_too_much_gain():
-    # the higher code reads lower: it has wrapped past T
-    runs = [Verified(20, 0.88), Verified(21, 0.05)]
-    assert wrapped_codes(runs) == {21}
-    assert decide(runs) == (20, 19)
-    assert decide(list(reversed(runs))) == (20, 19)
-
-
-def test_missing_edges_read_as_too_much_gain():
-    runs = [Verified(12, 0.83), Verified(13, 0.9, missing=2)]
-    assert decide(runs) == (12, None)   # 13 wrapped: 12 stands
-    assert decide([Verified(5, None), Verified(6, None)]) == (None, 4)
-
-
-def test_decide_picks_nearest_in_both_orders():
-    a, b = Verified(10, 0.83), Verified(11, 0.88)
-    assert decide([a, b]) == (10, None)
-    assert decide([b, a]) == (10, None)
-    c, d = Verified(10, 0.80), Verified(11, 0.86)
-    assert decide([c, d]) == (11, None)
-    assert decide([d, c]) == (11, None)
-
-
-def test_decide_extends_one_side():
-    assert decide([Verified(10, 0.70), Verified(11, 0.75)]) == (11, 12)
-    assert decide([Verified(10, 0.95), Verified(11, 0.97)]) == (10, 9)
-    with pytest.raises(SearchError):
-        decide([])
-
-
-def test_chain_offset_and_next_codes():
-    from trimsearch import chain_offset, next_codes
-    pred = lambda c: 0.5 + 0.02 * c          # 0.85 at 17.5
-    # the chain reads 0.09 above the prediction: the next search lands lower
-    runs = [Verified(17, pred(17) + 0.09), Verified(18, pred(18) + 0.09)]
-    assert chain_offset(runs, pred) == pytest.approx(0.09)
-    assert sorted(next_codes(runs, pred)) == [13, 14]
-    # readings below the prediction push the search up
-    runs = [Verified(17, pred(17) - 0.06), Verified(18, pred(18) - 0.06)]
-    assert sorted(next_codes(runs, pred)) == [20, 21]
-    # codes already run are not run again: the search has converged
-    runs = [Verified(17, pred(17)), Verified(18, pred(18))]
-    assert next_codes(runs, pred) == []
-    # wrapped readings are not trusted: step below the lowest code tried
-    runs = [Verified(17, 0.05, missing=3), Verified(18, None)]
-    assert chain_offset(runs, pred) is None
-    assert next_codes(runs, pred) == [16]

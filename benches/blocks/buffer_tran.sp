@@ -14,7 +14,7 @@ xbuf inp out vbn vdda 0 buffer
 * load: line A, idle clock
 vck ck 0 0
 xia ck 0 0 vdda vdda in_a sky130_fd_sc_hd__inv_2
-xla in_a cka out vref vbn vdda 0 vcdl
+xla in_a cka out vref vbn 0 0 0 0 vdda vdda 0 vcdl
 * TAC output side: a kit pfet source of 14 uA, steered by kit-size switches
 * either into out (the dump, held at vb) or into a node held at 0.45 V
 itr ptr 0 14u

@@ -26,8 +26,8 @@ vca vcs 0 pwl(
 + 1350n 0.60 1351.0n 0.65 1470n 0.65 1471.0n 0.70 1590n 0.70 1591.0n 0.75 
 + 1710n 0.75 1711.0n 0.80 )
 rca vcs vctrl_a 1k
-xla in_a cka vctrl_a vref vbn vddl 0 vcdl
-xlb in_b ckb vref vref vbn vddl 0 vcdl
+xla in_a cka vctrl_a vref vbn 0 0 0 0 vdda vddl 0 vcdl
+xlb in_b ckb vref vref vbn 0 0 0 0 vdda vddl 0 vcdl
 xcomb cka ckb cktau vdda 0 combiner
 * load: the sampler (kit dfxtp D pin) and a logic input
 xsmp ckdco cktau 0 0 vdda vdda qs sky130_fd_sc_hd__dfxtp_1

@@ -31,7 +31,7 @@ vck1 ckm 0 pwl(
 + 2310.1n {vdd} )
 vck2 ck ckm pulse(0 {-vdd} 2480n 100p 100p 4.9n 10n)
 xin ck 0 0 vdda vdda in sky130_fd_sc_hd__inv_2
-xl in out vctrl vref vbn vddl 0 vcdl
+xl in out vctrl vref vbn 0 0 0 0 vdda vddl 0 vcdl
 * load: the combiner's input gates (inv_1 and a nand2_1 input)
 xld1 out 0 0 vdda vdda ld1 sky130_fd_sc_hd__inv_1
 xld2 out vdda 0 0 vdda vdda ld2 sky130_fd_sc_hd__nand2_1

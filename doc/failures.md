@@ -69,6 +69,34 @@ from schematic runs (`signoff sim`) at the corner named.
   The line's gain now spreads -9 %/-1 % over corners, narrower than the
   plan's -25 %/+15 %; the stage delay at 0.8 V is 1.5 ns (budget 1 ns).
 
+- **The two lines differed by 2.8 ns sigma at equal control** (10 seeds,
+  tt): each line's small current-setting devices carried 4-5 mV of
+  threshold spread. Matching them took four tries:
+  - A long single nfet mirror (w=6 l=6) at vbn sank 12.3 uA at tt and
+    13.5 uA at ss_cold where the w=2 l=2 unit sinks 9.7 uA: the threshold
+    moves with L and W differently at each corner. Fix: arrays of the unit
+    (4 x 4 of w=2 l=2); a string of six w=12 l=2 still sank 10.8 uA at
+    ss_cold (narrow-width effect), so the nfets keep w=2.
+  - A long pfet starving diode at the stages' W/L (w=30 l=3) dropped vp by
+    0.1 V, leaving 42 mV across the fold cascode at ss_cold. Fix: a wider
+    diode (w=59 l=2.1), which puts vp back at 0.42 V.
+  - Stage nfet starvers at w=1 l=2 cut D(vref) by 12 % and D(0.7) - D(vref)
+    by 14 %: a starver's channel charge is shared onto the starved node when
+    its switch closes. Fix: the stage starvers stay small and the matching
+    is done in the diodes; the vn diode is a 7 x 7 array of stage-starver
+    units, which holds the copy ratio at 1.17-1.23 over corners where a
+    single long nfet gave 0.12-0.24.
+  - 6 x 6 unit arrays and a 10 x 10 vn diode met the matching but made a
+    line bench take 3.6 times as long. Fix: 4 x 4 nfet arrays, pfet strings
+    of six wide units and the 7 x 7 diode (1.8 times as long).
+  The pair now gives sigma(D_A - D_B) = 0.38 ns (`make pair`, tt). The price
+  is a slower bias (vn settles to 0.1 % in 156 ns after a control step,
+  against 96 ns) and about 365 devices a line against 200.
+- **The offset trim's step is not constant.** A linear current trim on a
+  delay that goes as 1/current gives steps at code 0 about 1.35 times those
+  at code 31: with a mean step of 0.150 ns at tt the range is +2.55 /
+  -2.09 ns (plan +-2.2 ns). Not fixed; listed in signoff/pending.
+
 ## dco
 - **Code bank on the pfet-starved node, switch between unit and node:** at
   ss_cold the switch took a threshold off the unit's headroom (step 1.62 ns,
@@ -76,6 +104,14 @@ from schematic runs (`signoff sim`) at the corner named.
 - **Pfet switch moved to the supply side:** the unit's source swung every
   cycle and its gate kicked vbp (P(0) 6.7 -> 9.6 ns at ff_hot). Fix: reverted;
   a device whose gate is on a bias net keeps its source on the rail.
+
+- **The oscillator kicked the shared bias.** With bias and dco alone, vbn
+  rippled 10-16 mV and vbp 19-25 mV peak to peak: the starved units' gates
+  sat on the shared nodes and every edge coupled in through their gate
+  capacitance. Fix: each gate sits behind about 100 kOhm (res_high_po) and
+  0.4 pF (MIM) of its own, a 40 ns filter; the ripple fell to 0.28-0.48 mV
+  on vbn and 0.56-0.76 mV on vbp (`benches/dco_kick.sp`, tt / ss_cold /
+  ff_hot, 0.1 ns step).
 
 ## logic and benches
 - **A 35-bit d_cosim output port hung the transient.** ngspice's Icarus shim
@@ -121,3 +157,60 @@ from schematic runs (`signoff sim`) at the corner named.
   searches the prediction corrected by the chain's median offset, and a last
   short run adds the 2 ns reading when the chosen code lacks it; the CI run
   needed two or three rounds.
+- **The single-edge line run read 0.08-0.10 T below the clocked chain.**
+  A deck of both lines, the combiner and the sampler's input at a fixed
+  control of 0.45 V (tt, first-cut lines of commit d6a43dd, largest step
+  25 ps, reltol 1e-3, trtol 1, KLU) gave tau = 4.75 ns for one isolated
+  edge but 5.18 ns (rising) and 5.05 ns (falling) once the clock had run
+  for ten periods: each starved stage's delay depends on the edge before it,
+  5 ns earlier, and more so in the slower line. The shared bias nodes did not
+  move (vp, vn within 0.1 mV, idle against clocked), and the combiner added
+  0.09 ns of set/reset asymmetry. The rest of the first cut's gap was the
+  0.1 ns step at reltol 3e-3 (0.015 T). The gap depends on the control and
+  the corner, so no constant may stand in for it. Fix: the transfer bench
+  takes its line curve from the chain itself (TAC, buffer, both lines with
+  CK_IN running, combiner and the sampler as load), at six conversions
+  placed away from both wraps, and reads every edge at the setting of
+  `doc/convergence.md`.
+- **A clean conversion after a missing STOP read 1.48 mV off at ss_cold.**
+  The events bench re-armed 100 ns before START. After vtac reached 0.77 V
+  the buffer slews vb back to vref at about 5 V/us (its tail current into
+  Cc), so vb was still at 0.33 V when START came, and the TAC's charge node,
+  which waits at vb while armed, shared that charge with C_H. Fix: a
+  re-arm time of 200 ns before START, an operating condition of the macro;
+  the same case then reads 0.03 mV.
+
+- **transfer read the offset step across the trim's whole range.** The
+  first two-trim run read the offset step between codes 16 and 31 and
+  moved a high-vb point read at code 0 by 16 such steps: the verified 50 ns
+  reading came out 0.087 T above the prediction (tt, gain code 15). The trim
+  adds current to the line's starving current, so its step shrinks as the
+  code rises (about 0.019 T a code below 16 against 0.014 above). Fix: the
+  high point is read at the chosen offset code, in a second line-run deck.
+- **Chain readings taken before the lines had settled.** With the matched
+  lines the starving bias settles to 0.1 % about 160 ns after a control step
+  (96 ns in the first cut): a 50 ns conversion read 0.943 at 130-170 ns after
+  STOP and about 0.949 settled. Switching the offset code inside a hold
+  showed the same slow tail. Fix: verified readings start 180 ns after STOP,
+  line-run readings 150 ns; each offset code of the line run starts its own
+  conversion, and convert reads its hold window from 225 ns after STOP.
+
+## layout
+- **GDS without the poly-resistor marker.** `drc style drc(full)` loads
+  Magic's DRC CIF style, which then also wrote the GDS without RPM (86/20),
+  so res_high_po read back as a generic poly resistor and LVS failed. Fix:
+  the GDS is written before DRC runs.
+- **Latch-up rule LU.3 in the trim-unit array.** The 18 um units left pdiff
+  more than 15 um from the ring's taps. Fix: n-tap strips across the array
+  between rows 7 and 8.
+- **Notches on the drain buses.** 0.4 um via pads sat on 0.3 um metal3
+  buses. Fix: buses 0.4 um wide.
+- **dfrtp_1 pin access.** Via pads at CLK and RESET_B came too close to the
+  cell's own metal1. Fix: CLK and D moved along their li pins; RESET_B takes
+  its via on its own metal1 pin without a pad.
+- **Adjacent kit-cell pins too close.** Pins within 0.7 um sent metal3 stubs
+  into each other. Fix: tap cells between those cells, and the script stops
+  on any such pair.
+- **K_TAC is 9 % lower extracted than on the schematic** (6.36 against
+  6.99 mV/ns at tt): the extraction puts about 106 fF on vtac, 85 fF of it
+  to vssa. The trim search absorbs it; the codes move up by about three.
