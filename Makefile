@@ -1,11 +1,4 @@
-# daprsa: set-up, the main job and the tests.
-#   make convert   one conversion at typical: 25 ns, 64 samples, N_Y/N_DCO
-#                  against tau/T (whole macro on transistors, logic in d_cosim)
-#   make test      the short tests, the logic's Icarus tests, then signoff run
-#                  on every configuration in signoff/, then signoff/pending
-#   make setup     what both need on a fresh machine (called by both)
-# The sign-off tool `signoff` comes with the machine; only SIGNOFF PASS is
-# signed off.
+# daprsa: set-up, the main job (make convert) and the tests (make test)
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -61,7 +54,7 @@ layout:
 convergence: setup
 	mkdir -p build
 	signoff sim benches/convergence.toml convergence --corner tt --out build/convergence | tee build/convergence.txt
-	$(PYTHON) scripts/convergence_table.py build/convergence.txt $$(git rev-parse --short HEAD) > build/convergence.md
+	$(PYTHON) scripts/convergence_table.py build/convergence/spec/convergence/tt/command.log $$(git rev-parse --short HEAD) > build/convergence.md
 	mv build/convergence.md doc/convergence.md
 
 # corner crossings of each block's shortest bench, outside CI: the figures

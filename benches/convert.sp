@@ -1,16 +1,4 @@
 convert: the whole macro converts one 25 ns interval with 64 samples
-* The analog macro (cells/daprsa.spice) on transistors, the sampler the kit's
-* static sky130_fd_sc_hd__dfxtp_1, and the conversion logic (rtl/daprsa_core.sv)
-* in ngspice's d_cosim with Icarus. The code bits reach the oscillator
-* through kit buffers. Figures (benches/convert_post.py after the run):
-* err = |N_Y/N_DCO - tau/T|, ratio, taut (cktau's duty over the whole CK_IN
-* periods of the counting window), ny, ndco, and power_mw of vdda alone;
-* and the order of the TAC's four end-of-charge events (ev_order = 1).
-*
-* Sequence: arm 20-50 ns; START 100 ns; STOP 125 ns; hold settles 300 ns;
-* the logic's resets are released while the oscillator is stopped
-* (por_n at 10 ns, rst_n at 420 ns); en_cnt and the oscillator's en at
-* 450 ns; 64 samples; done.
 .include cells/daprsa.spice
 
 * analog supply, measured alone

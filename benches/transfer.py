@@ -128,6 +128,12 @@ def stimulus(conversions, vdd, settle=None):
     return text, marks, t_end
 
 
+def supplies(vdd):
+    """vdda for the blocks alone, the drivers' own supply, iref and vref."""
+    return (f"vdd vdda 0 {vdd}\nvdd_d vccd 0 {vdd}\nvdd_i vddi 0 {vdd}\n"
+            f"iref vddi iref 10u\nvref_s vref_s 0 {VREF}\nrref vref_s vref 1k\n")
+
+
 def deck_chain(header, netlist, vdd, conversions, step=MAX_STEP, reltol=RELTOL, trtol=TRTOL,
                settle=None):
     """The whole analog macro with CK_IN running, one conversion after the
@@ -138,13 +144,7 @@ def deck_chain(header, netlist, vdd, conversions, step=MAX_STEP, reltol=RELTOL, 
 .include {netlist}
 .include {TOP}
 .option klu reltol={reltol} trtol={trtol}
-vdd vdda 0 {vdd}
-vdd_d vccd 0 {vdd}
-vdd_i vddi 0 {vdd}
-iref vddi iref 10u
-vref_s vref_s 0 {VREF}
-rref vref_s vref 1k
-{stim}
+{supplies(vdd)}{stim}
 vck_s ck_s 0 pulse({vdd} 0 0 100p 100p {T_CK / 2 - 100e-12:.4e} {T_CK:.4e})
 xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
 xdck_b ck_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
@@ -173,13 +173,7 @@ def deck_tac(header, netlist, vdd):
 .include {header}
 .include {netlist}
 .option klu reltol={RELTOL}
-vdd vdda 0 {vdd}
-vdd_d vccd 0 {vdd}
-vdd_i vddi 0 {vdd}
-iref vddi iref 10u
-vref_s vref_s 0 {VREF}
-rref vref_s vref 1k
-xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+{supplies(vdd)}xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 {stim}
 vck_s ck_s 0 {vdd}
 xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2

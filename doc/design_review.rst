@@ -61,7 +61,8 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
        (stage 3). No voltage clamp: a device that goes from negligible
        leakage to all of I_T between 0.70 and 0.75 V is not available.
      - ``events`` bench at every corner (CI): every event followed by a
-       clean conversion; the 0.75 V bound on a missing STOP is not met.
+       clean conversion within 0.07 mV; the 0.75 V bound on a missing STOP
+       is not met (0.92 V at ss_cold).
    * - R7
      - An armed wait of 1 ms at 105 C moved C_H by up to 16 mV.
      - high
@@ -78,8 +79,8 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
        ff_hot.
      - high
      - The sampler is the kit's static dfxtp.
-     - ``events`` prints q_hold_err_v with the clock low for 1 us, every
-       corner (CI).
+     - ``sampler_hold`` row: Q within 3 mV of its rail with the clock low
+       for 1 us, every corner (CI).
    * - R10
      - Hold slack of the sampler-to-synchroniser path unknown.
      - medium
@@ -111,15 +112,19 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - Line pair at equal control: sigma(D_A - D_B) = 2.8 ns; six of ten
        samples failed a mismatch row.
      - high
-     - Longer current-setting devices in each line; a 5-bit bipolar offset
-       trim on line B, searched before the gain.
-     - ``make pair`` and the ``pair_sigma`` row (CI); both mismatch rows.
+     - Each line's current-setting devices built from many bias units
+       (sigma 0.38 ns over 10 seeds); a 5-bit bipolar offset trim on line B,
+       searched before the gain. The trim spans +2.55 / -2.09 ns at tt, short
+       of +-2.2 ns (pending).
+     - ``make pair`` (``pair_sigma`` in ``benches/blocks/blocks.toml``);
+       both mismatch rows (CI).
    * - S2
      - Gain codes 16 / 26 / 14 left codes 0-13 unused and ss_cold 5 codes
        of room.
      - medium
      - C_H from 2.0 to 1.8 pF.
-     - ``trim_centred`` and ``trim_centred_mismatch`` rows (CI).
+     - ``trim_centred`` and ``trim_centred_mismatch`` rows (CI): codes 13 /
+       20 / 10 at tt / ss_cold / ff_hot, 12-14 in the 10 seeds.
    * - S3
      - Mean oscillator period 20.5 ns at ss_cold: 336 us for 2^14 samples.
      - medium
@@ -130,29 +135,33 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - ``transfer`` took 20-39 CPU minutes a corner and refused mismatch
        samples.
      - high
-     - One line run of three short decks and one verification round; the
-       line run at twice the step.
-     - ``transfer`` prints cpu_s; still above the 10-minute budget.
+     - A line run of three conversions at twice the step, a TAC deck for vb,
+       one verification round.
+     - ``transfer`` prints cpu_s: about 22 CPU minutes at tt on a loaded
+       machine, above the 10-minute budget (pending); CI's time in the
+       README.
    * - S5
      - The benches' 0.1 ns step at reltol 3e-3 read 2 ns 0.015 T off.
      - high
      - Largest step 25 ps, reltol 5e-4, trtol 1, KLU in every deck that
        reads edges.
-     - ``make convergence``, ``doc/convergence.md``.
+     - ``make convergence``, ``doc/convergence.md``: the largest move of a
+       2x tightening is 0.0010 T.
    * - S6
      - The oscillator kicked vbn by 10-11 mV.
      - medium
      - The oscillator's starved gates sit behind 100 kOhm and 0.4 pF of
        their own (ripple down 33-40x).
      - ``osc_kick`` row: convert's duty with the oscillator on less its duty
-       in the hold (CI).
+       in the hold, -0.0007 / -0.0006 / -0.0005 T (CI).
    * - T1
      - The model, fed by single-edge block runs, would read 0.1 T low.
      - high
      - Cause found: a starved stage's delay depends on the edge before it,
        so a clocked line is slower than a single edge. The line run is the
        clocked chain itself.
-     - ``gap_50ns`` and ``gap_2ns`` rows (CI); ``doc/failures.md``.
+     - ``gap_50ns`` row: 0.007 / 0.018 / -0.002 T (CI), missed at ss_cold;
+       transfer also prints gap_2ns; ``doc/failures.md``.
    * - T2
      - A two-point rule from code 0 asked for 1.5-1.9x the gain.
      - high

@@ -2,7 +2,7 @@
 
 Each block's shortest bench is run at the corners that the sign-off set does not cross. The figures are schematic figures. Nothing here is signed off; the rows are judged again by `signoff run` at the sign-off corners.
 
-This file was written by `make crossings` (scripts/crossings.py) on 2026-12-21 00:26 UTC, from commit d6a43dd with uncommitted changes in cells/ or benches/. Each bench below gives the time of its own run.
+This file was written by `make crossings` (scripts/crossings.py) on 2026-12-21 01:55 UTC, from commit 208bea2 with uncommitted changes in cells/ or benches/. Each bench below gives the time of its own run.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|
@@ -14,11 +14,13 @@ This file was written by `make crossings` (scripts/crossings.py) on 2026-12-21 0
 ## Failures
 
 - `signoff sim` ended with exit code 1 on tac_tran: row tac_timeout_vtac, missed on the schematic: 0.882203 V (at most 0.75) at tt_rc_high; 4 values from 0.71028 to 0.8822, 3 outside
+- `signoff sim` ended with exit code 1 on vcdl_edges.
+- vcdl_edges printed no figures at ff_cold_low (the simulation failed).
 - Row tac_timeout_vtac fails at ss_hot: 0.7537 V, at most 0.75 wanted.
 - Row tac_timeout_vtac fails at ff_cold_low: 0.7826 V, at most 0.75 wanted.
 - Row tac_timeout_vtac fails at tt_rc_high: 0.8822 V, at most 0.75 wanted.
 
-Not run: vcdl_edges, droop.
+Not run: droop.
 
 ## bias_dc
 
@@ -66,6 +68,29 @@ Run on 2026-12-21 00:21 UTC.
 | err070_mv | 0.09731 | 0.06212 | 0.06928 | 0.06928 |
 | err080_mv | 0.09608 | 0.06132 | 0.06784 | 0.06821 |
 | range_err_mv | 0.2031 | 0.08218 | 0.1308 | 0.09892 |
+
+## vcdl_edges
+
+Run on 2026-12-21 01:55 UTC.
+
+| Figure | ss_hot | ff_cold_low | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|
+| d_200_ns | 30.08 |  | 29.23 | 28.14 |
+| d_300_ns | 31.66 |  | 30.74 | 30.18 |
+| d_400_ns | 33.54 |  | 32.66 | 32.26 |
+| d_500_ns | 35.68 |  | 34.56 | 34.75 |
+| d_600_ns | 38.25 |  | 37.48 | 38.06 |
+| d_700_ns | 41.24 |  | 40.23 | 42.02 |
+| d_800_ns | 44.82 |  | 43.77 | 46.87 |
+| rise_fall_max_ns | 0.0736 |  | 0.0715 | 0.147 |
+| curv_ratio | 1.371 |  | 1.377 | 1.493 |
+| dd_ns | 11.16 |  | 11 | 13.87 |
+| monotonic | 1 |  | 1 | 1 |
+| stage_max_ns | 1.525 |  | 1.544 | 1.67 |
+| duty_700 | 0.4982 |  | 0.4813 | 0.4702 |
+| high_700_ns | 5.039 |  | 4.924 | 4.873 |
+| period_700_ns | 10.05 |  | 10.05 | 10.07 |
+| power_uw | 125.8 |  | 181.9 | 184.3 |
 
 ## osc
 

@@ -195,6 +195,16 @@ from schematic runs (`signoff sim`) at the corner named.
   line-run readings 150 ns; each offset code of the line run starts its own
   conversion, and convert reads its hold window from 225 ns after STOP.
 
+- **The chain's offset spreads far wider than the pair bench's.** Over the
+  10 mismatch seeds at tt, the offset read (gain code 0, 25 ns, offset code
+  16) ran from 0.09 to 0.53 (tt nominal 0.31), about +-2.3 ns, while the
+  pair bench gives sigma(D_A - D_B) = 0.38 ns at equal control. vb moved by
+  at most 20 mV (0.04 T) between seeds, so most of the spread comes from
+  the lines running clocked at a control away from vref, which the pair
+  bench (single edges, both lines at vref) does not see. Not explained
+  yet; the offset search clamps at code 0 in one seed. Listed in
+  signoff/pending as review_S1.
+
 ## layout
 - **GDS without the poly-resistor marker.** `drc style drc(full)` loads
   Magic's DRC CIF style, which then also wrote the GDS without RPM (86/20),
