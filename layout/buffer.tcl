@@ -29,14 +29,8 @@ set nrow {
     M6  4 1   2 vssa out  o1
 }
 foreach {name w l nf src drn gnet} $nrow {
-    lassign [mos n $x $y0 $w $l $nf] strips gates
-    set yt [expr {$y0 + $w}]
-    set ybar [expr {$yt + 0.55}]
-    set xend [expr {[lindex $strips end] + $SD / 2.0}]
-    set xpc [expr {$xend + 0.5}]
-    foreach xg $gates { gate_to $xg $l $y0 $w $ybar }
-    pbar [lindex $gates 0] [expr {$xpc + 0.185}] $ybar
-    pcon $xpc $ybar
+    set ybar [expr {$y0 + $w + 0.55}]
+    lassign [gated_mos n $x $y0 $w $l $nf 0.46 $ybar] strips xpc
     set i 0
     foreach xs $strips {
         set net [expr {$i % 2 ? $drn : $src}]

@@ -83,6 +83,17 @@ proc gate_to {xg l y w yb} {
     }
 }
 
+# MOSFET whose gates all join one poly contact right of its last strip, on
+# a poly bar at yb. Returns the strips and the contact's x.
+proc gated_mos {type x y w l nf sd yb} {
+    lassign [mos $type $x $y $w $l $nf $sd] strips gates
+    set xpc [expr {[lindex $strips end] + $sd / 2.0 + 0.5}]
+    foreach xg $gates { gate_to $xg $l $y $w $yb }
+    pbar [lindex $gates 0] [expr {$xpc + 0.185}] $yb
+    pcon $xpc $yb
+    return [list $strips $xpc]
+}
+
 # tap strip (ptap on the substrate, ntap in an n-well) up to metal1
 proc tap {type x1 y1 x2 y2} {
     if {$type eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }

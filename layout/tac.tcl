@@ -126,14 +126,8 @@ set top [channel Q $yq0 {vdda q t0 t1 t2 t3 t4 a m vb vtac vref rc rct vbpc}]
 set yc0 [expr {$top + 1.5}]
 
 proc device {type x y w l nf src drn gnet gbar sd rail yrail} {
-    lassign [mos $type $x $y $w $l $nf $sd] strips gates
-    set yt [expr {$y + $w}]
-    set yb [expr {$gbar eq "below" ? $y - 0.55 : $yt + 0.55}]
-    set xend [expr {[lindex $strips end] + $sd / 2.0}]
-    set xpc [expr {$xend + 0.5}]
-    foreach xg $gates { gate_to $xg $l $y $w $yb }
-    pbar [lindex $gates 0] [expr {$xpc + 0.185}] $yb
-    pcon $xpc $yb
+    set yb [expr {$gbar eq "below" ? $y - 0.55 : $y + $w + 0.55}]
+    lassign [gated_mos $type $x $y $w $l $nf $sd $yb] strips xpc
     set i 0
     foreach xs $strips {
         set net [expr {$i % 2 ? $drn : $src}]
