@@ -3,13 +3,17 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl convert unit rtl-test signoff test clean crossings
+.PHONY: setup rtl model convert unit rtl-test signoff test clean crossings plots
 
 setup:
 	bash scripts/setup.sh
 
 rtl: setup
 	$(MAKE) -C rtl cosim
+
+# the real-number model's tester, build/model/Vtester (Verilator)
+model: setup
+	$(MAKE) -C model
 
 convert: rtl layout
 	mkdir -p build
@@ -20,9 +24,9 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 rtl-test: setup
-	$(MAKE) -C rtl test cosim-smoke
+	$(MAKE) -C rtl test cosim-smoke reset-test
 
-signoff: rtl layout
+signoff: rtl layout model
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 test: unit rtl-test signoff
@@ -75,3 +79,9 @@ crossings: setup
 # the line pair at equal control over 10 fixed mismatch seeds (pair_sigma)
 pair: setup
 	signoff sim benches/blocks/blocks.toml pair --corner tt --samples 10 --out build/pair
+
+# the datasheet's plots, doc/*.png, from the runs named in doc/datasheet.md
+RUNS ?= build/signoff/daprsa/spec
+plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plots.py $(RUNS)

@@ -45,6 +45,10 @@ while j < 3
   let tdb = db(t)
   let tph = 180/pi*cph(t)
   let np = length(tm)
+  * the loop gain at 0.45 V, for the datasheet's plot
+  if j = 1
+    wrdata loop_gain.txt tdb tph
+  end
   * a loop gain that never crosses 0 dB gives no margin at all
   if tm[0] > 1 and tm[np-1] < 1
     let fc = -1

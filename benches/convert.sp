@@ -49,7 +49,10 @@ xden en_s 0 0 vccd vccd en sky130_fd_sc_hd__inv_2
 
 * the macro
 xdut start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1 otrim2 otrim3 otrim4
-+ ck_a ck_b en code0 code1 code2 code3 iref vref cktau ckdco vtac vb vdda 0 daprsa
++ ck_a ck_b en code0 code1 code2 code3 iref vref cktau ckdco cka ckb vtac vb vdda 0 daprsa
+* the range flags' inputs in the logic
+xfa cka 0 0 vccd vccd fa sky130_fd_sc_hd__inv_1
+xfb ckb 0 0 vccd vccd fb sky130_fd_sc_hd__inv_1
 
 * the sampler: the kit's static flop, on the digital supply
 xsmp ckdco cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1

@@ -135,10 +135,11 @@ def supplies(vdd):
 
 
 def deck_chain(header, netlist, vdd, conversions, step=MAX_STEP, reltol=RELTOL, trtol=TRTOL,
-               settle=None):
+               settle=None, probes=("cktau", "vb")):
     """The whole analog macro with CK_IN running, one conversion after the
     other; the oscillator is off, the sampler's input is cktau's load."""
     stim, marks, t_end = stimulus(conversions, vdd, settle)
+    saved = " ".join(f"v({p})" for p in probes)
     return f"""transfer: whole analog chain
 .include {header}
 .include {netlist}
@@ -151,14 +152,16 @@ xdck_b ck_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
 ven en 0 0
 vc0 c0 0 0
 xdut start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1 otrim2 otrim3 otrim4
-+ ck_a ck_b en c0 c0 c0 c0 iref vref cktau ckdco vtac vb vdda 0 daprsa
++ ck_a ck_b en c0 c0 c0 c0 iref vref cktau ckdco cka ckb vtac vb vdda 0 daprsa
+xfa cka 0 0 vccd vccd fa sky130_fd_sc_hd__inv_1
+xfb ckb 0 0 vccd vccd fb sky130_fd_sc_hd__inv_1
 xsmp 0 cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
 .tran {step:.4e} {t_end:.4e} 0 {step:.4e}
 .control
 set num_threads=1
-save v(cktau) v(vb)
+save {saved}
 run
-wrdata chain_wave.txt v(cktau) v(vb)
+wrdata chain_wave.txt {saved}
 .endc
 .end
 """, marks

@@ -13,11 +13,12 @@
 *                    reference and line B's control
 *   cktau            duty-cycle output, tau/T
 *   ckdco            oscillator output (the sampler's clock)
+*   cka ckb          the lines' outputs, to the logic's range flags
 *   vtac vb          hold node and buffer output (observation only)
 *   vdda vssa        analog supply
 .subckt daprsa start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1
 + otrim2 otrim3 otrim4 ck_in_a ck_in_b en code0 code1 code2 code3 iref vref
-+ cktau ckdco vtac vb vdda vssa
++ cktau ckdco cka ckb vtac vb vdda vssa
 
 xbias iref vbn vbp vbpc vdda vssa bias
 xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda vssa tac

@@ -3,6 +3,10 @@
 #   cosim        build/rtl/daprsa_cosim.vvp, the core for ngspice's d_cosim
 #   test         self-checking Icarus tests (tests/rtl/), "N passed, M failed"
 #   cosim-smoke  a tiny ngspice deck running the core in d_cosim
+#   logic-bench  daprsa_digital around the real-number model (Verilator),
+#                "failures = N" last (before Verilator's own "- " lines)
+#   reset-test   daprsa_digital on the kit's cell models (Icarus),
+#                "reset_unknown = N"
 
 ROOT    := ..
 BUILD   := $(ROOT)/build/rtl
@@ -18,7 +22,15 @@ LOGIC   := daprsa_logic.sv
 COSIM   := cosim/daprsa_cosim.sv
 TESTS   := $(ROOT)/tests/rtl
 
-.PHONY: all cosim test cosim-smoke clean
+# the digital top, in the order of sources.f
+DIGITAL := $(shell sed -e 's/\#.*//' -e 's://.*::' sources.f)
+LOGICTB := $(ROOT)/tests/logic
+MODEL   := $(addprefix $(ROOT)/model/,params.sv tac.sv buffer.sv vcdl.sv combiner.sv dco.sv \
+             daprsa_model.sv sampler.sv)
+PARAMS  ?= $(ROOT)/tests/cases/model_params_tt.txt
+VFLAGS  := --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style
+
+.PHONY: all cosim test cosim-smoke logic-bench reset-test clean
 all: cosim test
 
 cosim: $(BUILD)/daprsa_cosim.vvp
@@ -36,6 +48,23 @@ test: $(BUILD)/tb_daprsa_logic.vvp
 cosim-smoke: $(BUILD)/daprsa_cosim.vvp
 	cd $(ROOT) && ngspice -b tests/rtl/cosim_smoke.sp | tee build/rtl/cosim_smoke.log
 	@grep -q '^smoke_ok = 1' $(BUILD)/cosim_smoke.log
+
+# The clock gate's stand-in goes first: Verilator has no kit models.
+$(BUILD)/logic/Vtb_logic: sources.f $(DIGITAL) $(MODEL) $(LOGICTB)/tb_logic.sv \
+                          $(LOGICTB)/sky130_fd_sc_hd__dlclkp_1.sv | $(BUILD)
+	TMPDIR=/tmp verilator $(VFLAGS) --top-module tb_logic -Mdir $(BUILD)/logic \
+	  $(MODEL) $(LOGICTB)/sky130_fd_sc_hd__dlclkp_1.sv $(DIGITAL) $(LOGICTB)/tb_logic.sv
+
+logic-bench: $(BUILD)/logic/Vtb_logic
+	$< +params=$(PARAMS) +seed=1 +verilator+quiet | tee $(BUILD)/logic_bench.log
+	@grep -v '^- ' $(BUILD)/logic_bench.log | tail -n 1 | grep -qx 'failures = 0'
+
+$(BUILD)/tb_reset.vvp: sources.f $(DIGITAL) $(LOGICTB)/tb_reset.sv | $(BUILD)
+	iverilog -g2012 $(KITDEFS) -s tb_reset -o $@ $(KITSRC) $(DIGITAL) $(LOGICTB)/tb_reset.sv
+
+reset-test: $(BUILD)/tb_reset.vvp
+	vvp -n $< | tee $(BUILD)/reset_test.log
+	@grep -qx 'reset_unknown = 0' $(BUILD)/reset_test.log
 
 $(BUILD):
 	mkdir -p $@

@@ -1,0 +1,454 @@
+#!/usr/bin/env python3
+"""model: block runs at this corner, the real-number model's parameters, its tester sequence and its agreement with the chain."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+ROOT = os.path.dirname(HERE)
+
+import modelfit  # noqa: E402
+from modelfit import FitError  # noqa: E402
+from transfer import (OTRIM_MID, RELTOL, T_CK, deck_chain, driver, env, run, stimulus,  # noqa: E402
+                      supplies)
+from waveform import MeasureError, crossings, duty_whole_periods, read_wrdata  # noqa: E402
+
+TESTER = os.path.join(ROOT, "build", "model", "Vtester")
+OSC_DECK = os.path.join(HERE, "osc.sp")
+
+# TAC and buffer: vtac and vb held after each conversion (code, dt_ns)
+TAC_POINTS = [(0, 5.0), (0, 45.0), (31, 5.0), (31, 30.0), (16, 10.0), (16, 40.0)]
+TAC_STEP = 1e-9
+
+# The line pair as the chain sees it: three chain decks of two conversions
+# at vb levels from the TAC deck's fit, from 2 ns at gain code 0 up to
+# VB_TOP (at typical the line starts to drop clock pulses near 0.7 V, past
+# the 0.58 V that the trimmed gain reaches at 50 ns). The offset trim is
+# read at codes 0 and 31 on a 25 ns conversion at gain code 0.
+OTRIM_READS = (OTRIM_MID, 0, 31)
+VB_TOP = 0.64
+LINE_PROBES = ("cktau", "vb", "cka", "ckb", "ck_b")
+
+# Hold droop: 2 and 50 ns at gain code 16, each held HOLD_US
+HOLD_US = 100.0
+HOLD_CODE = 16
+
+# The oscillator's unit nfet (w=2 l=2 behind its RC gate filter): current
+# noise integrated up to 1/(2 T_MIN), T_MIN = 6 ns
+NOISE_FMAX = 1 / (2 * 6e-9)
+
+# TAC time-out from START, and C_H as drawn (cells/tac.spice)
+TAC_TIMEOUT_NS = 86.0
+TAC_C_H_PF = 1.8
+
+AGREE_DT = (2.0, 14.0, 26.0, 38.0, 50.0)
+AGREE_DECKS = [(2.0, 50.0), (14.0, 38.0), (26.0,)]
+
+TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50ns_expected",
+                  "taut_2ns_expected", "cal_c0_ns", "cal_c1_ns", "cal_c2_ns", "cal_c3_ns",
+                  "cal_residual_pct", "inl_pct", "inl_signed_worst_pct", "sigma_t", "mean_t",
+                  "sigma_bernoulli_t", "sigma_runs", "conv_us", "case_lowcode_code",
+                  "case_lowcode_best", "case_lowcode_ok", "case_offset_pos_otrim",
+                  "case_offset_pos_ok", "case_offset_neg_otrim", "case_offset_neg_ok",
+                  "cases_ok")
+
+
+# ---------------------------------------------------------------- decks ---
+
+def deck_tac(header, netlist, vdd):
+    """Bias, TAC and buffer with line A's input as the load, clock idle."""
+    conversions = [(c, d, (OTRIM_MID,)) for c, d in TAC_POINTS]
+    stim, marks, t_end = stimulus(conversions, vdd)
+    return f"""model: TAC and buffer, vtac and vb against code and interval
+.include {header}
+.include {netlist}
+.option klu reltol={RELTOL}
+{supplies(vdd)}xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+{stim}
+vck_s ck_s 0 {vdd}
+xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
+xbias iref vbn vbp vbpc vdda 0 bias
+xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda 0 tac
+xbuf vtac vb vbn vdda 0 buffer
+xla ck_a cka vb vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda 0 vcdl
+.tran {TAC_STEP:.4e} {t_end:.4e} 0 {TAC_STEP:.4e}
+.control
+set num_threads=1
+save v(vtac) v(vb)
+run
+wrdata tac_wave.txt v(vtac) v(vb)
+.endc
+.end
+""", conversions, marks
+
+
+def read_tac(path, conversions, marks):
+    t, (vtac, vb) = read_wrdata(path, 2)
+    points, taus = [], []
+    for (code, dt, _), (_, t_stop, reads) in zip(conversions, marks):
+        _, t_from, t_to = reads[0]
+        window = (t >= t_from) & (t <= t_to)
+        if not window.any():
+            raise MeasureError(f"no TAC samples at gain {code}, {dt} ns")
+        points.append((code, dt, float(vtac[window].mean()), float(vb[window].mean())))
+        taus.append(modelfit.settle_tau(t, vb, t_stop + 20e-9, t_from) * 1e9)
+    return points, float(np.median(taus))
+
+
+def deck_hold(header, netlist, vdd):
+    """Bias, TAC, buffer and line A's input: 2 and 50 ns at code 16, each held."""
+    hold = HOLD_US * 1e-6
+    t1 = 40e-9
+    t2 = t1 + 2e-9 + 1e-6 + hold + 2e-6
+    arm = [(0.0, 0), (8e-9, 1), (28e-9, 0), (t2 - 1e-6, 1), (t2 - 0.8e-6, 0)]
+    start = [(0.0, 0), (t1, 1), (t1 + 10e-9, 0), (t2, 1), (t2 + 10e-9, 0)]
+    stop = [(0.0, 0), (t1 + 2e-9, 1), (t1 + 12e-9, 0), (t2 + 50e-9, 1), (t2 + 60e-9, 0)]
+    reads = [(t1 + 2e-9 + 1e-6, t1 + 2e-9 + 1e-6 + hold),
+             (t2 + 50e-9 + 1e-6, t2 + 50e-9 + 1e-6 + hold)]
+    stim = driver("arm", arm, vdd) + driver("start", start, vdd) + driver("stop", stop, vdd)
+    for b in range(5):
+        stim += driver(f"trim{b}", [(0.0, (HOLD_CODE >> b) & 1)], vdd)
+    t_end = reads[1][1] + 1e-7
+    return f"""model: hold droop at two levels
+.include {header}
+.include {netlist}
+{supplies(vdd)}xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+{stim}
+xdck_a 0 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
+xbias iref vbn vbp vbpc vdda 0 bias
+xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda 0 tac
+xbuf vtac vb vbn vdda 0 buffer
+xla ck_a cka vb vref vbn 0 0 0 0 vdda vdda 0 vcdl
+.tran 1n {t_end:.4e} 0 100n
+.control
+set num_threads=1
+save v(vtac)
+run
+meas tran va0 find v(vtac) at={reads[0][0]:.6e}
+meas tran va1 find v(vtac) at={reads[0][1]:.6e}
+meas tran vc0 find v(vtac) at={reads[1][0]:.6e}
+meas tran vc1 find v(vtac) at={reads[1][1]:.6e}
+echo "hold_a = $&va0 $&va1"
+echo "hold_c = $&vc0 $&vc1"
+.endc
+.end
+"""
+
+
+def read_hold(log):
+    holds = []
+    for name in ("hold_a", "hold_c"):
+        m = re.findall(rf"^{name} = (\S+) (\S+)\s*$", log, re.M)
+        if len(m) != 1:
+            raise MeasureError(f"hold deck: {len(m)} lines of {name}")
+        v0, v1 = (float(x) for x in m[0])
+        holds.append((v0, v1, HOLD_US))
+    return holds
+
+
+def deck_osc(header, netlist, vdd):
+    """The osc bench's own deck, models and cells included here."""
+    text = open(OSC_DECK).read().replace("{vdd}", f"{vdd}")
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+def read_osc(log):
+    values = {}
+    for name in ["found", "start_ns"] + [f"p{k}_ns" for k in range(16)]:
+        m = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(m) != 1:
+            raise MeasureError(f"osc deck: {len(m)} lines of {name}")
+        values[name] = float(m[0])
+    if values["found"] != 1:
+        raise MeasureError("osc deck: a measure did not find its edges")
+    return [values[f"p{k}_ns"] for k in range(16)], values["start_ns"]
+
+
+def deck_noise(header, netlist, vdd):
+    """Current noise of the oscillator's unit nfet at its bias, drain at 0.5 V."""
+    return f"""model: oscillator unit current noise
+.include {header}
+.include {netlist}
+vdd vdda 0 {vdd}
+iref vdda iref dc 10u ac 1
+xbias iref vbn vbp vbpc vdda 0 bias
+xrg vbn gn 0 sky130_fd_pr__res_high_po w=0.35 l=100
+xcg gn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+vdr dr 0 0.5
+vsense dr dn 0
+xmn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+hsense out 0 vsense 1
+.control
+set num_threads=1
+op
+let idc = i(vsense)
+echo "unit_current_a = $&idc"
+noise v(out) iref dec 20 1k {NOISE_FMAX:.4e}
+setplot noise2
+let total = onoise_total
+echo "unit_noise_a = $&total"
+.endc
+.end
+"""
+
+
+def read_noise(log):
+    values = {}
+    for name in ("unit_current_a", "unit_noise_a"):
+        m = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(m) != 1:
+            raise MeasureError(f"noise deck: {len(m)} lines of {name}")
+        values[name] = abs(float(m[0]))
+    return values["unit_current_a"], values["unit_noise_a"]
+
+
+def log_of(workdir, name):
+    return open(os.path.join(workdir, name, f"{name}.log")).read()
+
+
+# ------------------------------------------------------------ line runs ---
+
+def vtac_at(tac, code, dt):
+    return tac["tac_v0_v"] + tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + code) * (dt + tac["tac_t_ped_ns"])
+
+
+def line_decks(tac):
+    """Conversions of the three line decks: 2 ns and 25 ns at gain code 0
+    (the latter also reads the offset trim's ends), then four steps at gain
+    code 31 from there up to VB_TOP."""
+    mid = vtac_at(tac, 0, 25.0)
+    top = min(VB_TOP, vtac_at(tac, 31, 50.0))
+    gain = tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + 31)
+    points = []
+    for v in np.linspace(mid, top, 5)[1:]:
+        dt = round(min(max((float(v) - vtac_at(tac, 31, 0.0)) / gain, 2.0), 50.0), 1)
+        points.append((31, dt, (OTRIM_MID,)))
+    return [[(0, 2.0, (OTRIM_MID,)), points[1]],
+            [(0, 25.0, OTRIM_READS), points[3]],
+            [points[0], points[2]]]
+
+
+def read_line(workdir, conversions, marks, vdd):
+    """(vb, D_A - D_B mod T, duty, otrim) for every read of one line deck,
+    and line B's delay from the first clock edge into it."""
+    t, (cktau, vb, cka, ckb, ck_b) = read_wrdata(os.path.join(workdir, "chain_wave.txt"), 5)
+    half = vdd / 2
+    out = []
+    for (code, dt, otrims), (_, _, reads) in zip(conversions, marks):
+        for otrim, (_, t_from, t_to) in zip(otrims, reads):
+            window = (t >= t_from) & (t <= t_to)
+            dab = modelfit.edge_delay(t, cka, ckb, half, t_from, t_to, T_CK)
+            try:
+                duty, _, missing = duty_whole_periods(t, cktau, half, t_from, t_to, period=T_CK)
+            except MeasureError:
+                duty, missing = None, 99
+            out.append((float(vb[window].mean()), dab, duty if missing == 0 else None,
+                        otrim, (code, dt)))
+    first_in = crossings(t, ck_b, half, rising=True)
+    first_out = crossings(t, ckb, half, rising=True)
+    if first_in.size == 0 or first_out.size == 0:
+        raise MeasureError("no clock edge into or out of line B")
+    d_b = first_out[0] - first_in[0]
+    return out, d_b
+
+
+def line_params(reads, d_b_values):
+    """Line table, offset trim table, combiner offset and line B's delay."""
+    mid = [r for r in reads if r[3] == OTRIM_MID]
+    vb = np.array([r[0] for r in mid])
+    dab = np.array([r[1] for r in mid])
+    x, y = modelfit.unwrap_curve(vb, dab, T_CK)
+    line = [(v, d * 1e9) for v, d in zip(x, y)]
+    if any(b <= a for (_, a), (_, b) in zip(line, line[1:])):
+        raise FitError("D_A - D_B does not rise with vb")
+
+    # offset trim: the reads at other codes against mid-code, same conversion
+    shifts = {OTRIM_MID: 0.0}
+    for r in reads:
+        if r[3] != OTRIM_MID:
+            base = [m for m in mid if m[4] == r[4]]
+            if len(base) != 1:
+                raise FitError(f"no mid-code read beside otrim {r[3]}")
+            delta = (r[1] - base[0][1] + T_CK / 2) % T_CK - T_CK / 2
+            shifts[r[3]] = delta * 1e9
+    otrim = sorted(shifts.items())
+    if any(b[1] <= a[1] for a, b in zip(otrim, otrim[1:])):
+        raise FitError("tau does not rise with the offset code")
+
+    # combiner: cktau's high time less the edge delay, where neither wraps
+    extra = [r[2] * T_CK - r[1] for r in reads
+             if r[2] is not None and 0.15 * T_CK < r[1] < 0.85 * T_CK]
+    if not extra:
+        raise FitError("no read gives the combiner's offset")
+    d_b = float(np.median(d_b_values))
+    if not 5e-9 < d_b < 80e-9:
+        raise FitError(f"line B's delay {d_b * 1e9:.1f} ns is not plausible")
+    return line, otrim, float(np.mean(extra)) * 1e9, d_b * 1e9
+
+
+def interp_line(line, v):
+    x = [a for a, _ in line]
+    y = [b for _, b in line]
+    if v <= x[0]:
+        return y[0] + (y[1] - y[0]) / (x[1] - x[0]) * (v - x[0])
+    if v >= x[-1]:
+        return y[-1] + (y[-1] - y[-2]) / (x[-1] - x[-2]) * (v - x[-1])
+    return float(np.interp(v, x, y))
+
+
+# -------------------------------------------------------------- tester ----
+
+def tester(workdir, params, *args):
+    """Run the model's tester and return its name = number figures."""
+    if not os.access(TESTER, os.X_OK):
+        raise SystemExit(f"model: {TESTER} is missing (run make -C model)")
+    p = subprocess.run([TESTER, f"+params={params}", *args], cwd=workdir,
+                       capture_output=True, text=True)
+    tag = "_".join(a.strip("+").replace("=", "") for a in args) or "tester"
+    with open(os.path.join(workdir, f"tester_{tag}.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise SystemExit(f"model: the tester failed ({p.returncode}), see tester_{tag}.log")
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)\s*$", p.stdout, re.M):
+        try:
+            figures[name] = float(value)
+        except ValueError as exc:
+            raise SystemExit(f"model: tester printed {name} = {value!r}") from exc
+    return figures
+
+
+def need(figures, names, what):
+    missing = [n for n in names if n not in figures]
+    if missing:
+        raise SystemExit(f"model: the {what} did not print {', '.join(missing)}")
+
+
+def read_agree(workdir, conversions, marks, vdd):
+    t, (cktau, _) = read_wrdata(os.path.join(workdir, "chain_wave.txt"), 2)
+    out = {}
+    for (_, dt, _), (_, _, reads) in zip(conversions, marks):
+        _, t_from, t_to = reads[0]
+        duty, _, missing = duty_whole_periods(t, cktau, vdd / 2, t_from, t_to, period=T_CK)
+        if missing:
+            raise MeasureError(f"cktau lost {missing} edges at {dt} ns")
+        out[dt] = duty
+    return out
+
+
+def main():
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    work = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    if not os.access(TESTER, os.X_OK):
+        raise SystemExit(f"model: {TESTER} is missing (run make -C model)")
+
+    # block runs: the TAC deck first, for the line decks' vb levels
+    def chain_job(index, conversions):
+        name = f"line{index}"
+        deck, marks = deck_chain(header, netlist, vdd, conversions, probes=LINE_PROBES)
+        run(deck, os.path.join(work, name), name)
+        return read_line(os.path.join(work, name), conversions, marks, vdd)
+
+    tac_text, tac_conv, tac_marks = deck_tac(header, netlist, vdd)
+    with ThreadPoolExecutor(4) as pool:
+        jobs = [pool.submit(run, tac_text, os.path.join(work, "tac"), "tac"),
+                pool.submit(run, deck_hold(header, netlist, vdd), os.path.join(work, "hold"), "hold"),
+                pool.submit(run, deck_osc(header, netlist, vdd), os.path.join(work, "osc"), "osc"),
+                pool.submit(run, deck_noise(header, netlist, vdd), os.path.join(work, "noise"), "noise")]
+        jobs[0].result()
+        tac_points, buf_tau = read_tac(os.path.join(work, "tac", "tac_wave.txt"), tac_conv, tac_marks)
+        tac = modelfit.tac_params(tac_points)
+        lines = [pool.submit(chain_job, i, c) for i, c in enumerate(line_decks(tac))]
+        line_reads = [job.result() for job in lines]
+        for job in jobs:
+            job.result()
+
+    droop = modelfit.droop_rates(read_hold(log_of(work, "hold")))
+    periods, start = read_osc(log_of(work, "osc"))
+    current, noise = read_noise(log_of(work, "noise"))
+    jitter = modelfit.period_jitter(float(np.mean(periods)), noise, current)
+    reads = [r for deck_reads, _ in line_reads for r in deck_reads]
+    line, otrim, comb, d_b = line_params(reads, [d for _, d in line_reads])
+
+    scalars = dict(tac)
+    scalars.update({"corner": corner, "vdd_v": vdd, "t_ck_ns": T_CK * 1e9,
+                    "tac_c_h_pf": TAC_C_H_PF, "tac_timeout_ns": TAC_TIMEOUT_NS,
+                    "buf_settle_ns": buf_tau, "line_d_b_ns": d_b, "comb_offset_ns": comb,
+                    "dco_jitter_ns": jitter, "dco_start_ns": start})
+    params = os.path.join(work, "params.txt")
+    modelfit.write_params(params, scalars, {"droop": droop, "line": line, "otrim": otrim,
+                                            "dco": periods}, "benches/model.py")
+
+    # the tester sequence on the model
+    figures = tester(work, params)
+    need(figures, TESTER_FIGURES, "tester")
+    code, ocode = int(figures["trim_code"]), int(figures["otrim_code"])
+    model_read = tester(work, params, "+mode=read", f"+trim={code}", f"+otrim={ocode}")
+    need(model_read, [f"read_taut_{i}" for i in range(len(AGREE_DT))], "model read")
+
+    # the same codes on the chain
+    def agree_job(index, dts):
+        conversions = [(code, dt, (ocode,)) for dt in dts]
+        name = f"agree{index}"
+        deck, marks = deck_chain(header, netlist, vdd, conversions)
+        run(deck, os.path.join(work, name), name)
+        return read_agree(os.path.join(work, name), conversions, marks, vdd)
+
+    chain = {}
+    with ThreadPoolExecutor(3) as pool:
+        for result in pool.map(lambda a: agree_job(*a), enumerate(AGREE_DECKS)):
+            chain.update(result)
+    diffs = [model_read[f"read_taut_{i}"] - chain[dt] for i, dt in enumerate(AGREE_DT)]
+
+    # block figures: line gain and curvature (R1, R5)
+    v_lo, v_hi = line[0][0], line[-1][0]
+    k_dl = (line[-1][1] - line[0][1]) / (v_hi - v_lo)
+    v_top = min(0.7, v_hi)
+    curvature = (d_b + interp_line(line, v_top)) / (d_b + interp_line(line, 0.2))
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, value in tac.items():
+        print(f"{name} = {value:.5g}")
+    print(f"buf_settle_ns = {buf_tau:.3g}")
+    for i, (v, rate) in enumerate(droop):
+        print(f"droop{i}_vtac_v = {v:.4f}")
+        print(f"droop{i}_uv_per_us = {rate * 1e6:.4g}")
+    for i, (v, d) in enumerate(line):
+        print(f"line{i}_vb_v = {v:.4f}")
+        print(f"line{i}_dab_ns = {d:.4f}")
+    for c, s in otrim:
+        print(f"otrim{c}_shift_ns = {s:.4f}")
+    print(f"comb_offset_ns = {comb:.4f}")
+    print(f"line_d_b_ns = {d_b:.3f}")
+    print(f"k_dl_ns_per_v = {k_dl:.3f}")
+    print(f"curvature_ratio = {curvature:.4f}")
+    print(f"curvature_vb_v = {v_top:.3f}")
+    for k, p in enumerate(periods):
+        print(f"dco{k}_ns = {p:.3f}")
+    print(f"dco_jitter_ns = {jitter:.3g}")
+    print(f"dco_start_ns = {start:.2f}")
+    for name in TESTER_FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    for i, dt in enumerate(AGREE_DT):
+        print(f"agree_model_{int(dt)}ns = {model_read[f'read_taut_{i}']:.4f}")
+        print(f"agree_chain_{int(dt)}ns = {chain[dt]:.4f}")
+    print(f"agree = {max(abs(d) for d in diffs):.4f}")
+    print(f"agree_signed_worst = {max(diffs, key=abs):.4f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, FitError) as exc:
+        raise SystemExit(f"model: {exc}")

@@ -2,7 +2,7 @@
 
 Each block's shortest bench is run at the corners that the sign-off set does not cross. The figures are schematic figures. Nothing here is signed off; the rows are judged again by `signoff run` at the sign-off corners.
 
-This file was written by `make crossings` (scripts/crossings.py) on 2026-12-21 01:55 UTC, from commit 208bea2 with uncommitted changes in cells/ or benches/. Each bench below gives the time of its own run.
+This file was written by `make crossings` (scripts/crossings.py) on 2026-12-21 04:54 UTC, from commit 5111aa8 with uncommitted changes in cells/ or benches/. Each bench below gives the time of its own run.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors, capacitors |
 |---|---|---|---|---|
@@ -19,8 +19,6 @@ This file was written by `make crossings` (scripts/crossings.py) on 2026-12-21 0
 - Row tac_timeout_vtac fails at ss_hot: 0.7537 V, at most 0.75 wanted.
 - Row tac_timeout_vtac fails at ff_cold_low: 0.7826 V, at most 0.75 wanted.
 - Row tac_timeout_vtac fails at tt_rc_high: 0.8822 V, at most 0.75 wanted.
-
-Not run: droop.
 
 ## bias_dc
 
@@ -140,3 +138,16 @@ Run on 2026-12-21 00:17 UTC.
 | pm_deg | 84.67 | 88.01 | 88.04 | 84.41 |
 | gbw_mhz | 8.265 | 10.26 | 8.107 | 10.3 |
 | a0_db | 67.95 | 81.1 | 76.4 | 76.4 |
+
+## droop
+
+Run on 2026-12-21 04:54 UTC.
+
+| Figure | ss_hot | ff_cold_low | tt_rc_high | tt_rc_low |
+|---|---|---|---|---|
+| vtac_2ns_v | 0.2764 | 0.2797 | 0.2898 | 0.2698 |
+| vtac_50ns_v | 0.585 | 0.5848 | 0.5891 | 0.6468 |
+| droop_2ns_mv | 0.534 | 0.0466 | 0.0431 | 0.051 |
+| droop_50ns_mv | 0.576 | 0.0917 | 0.0855 | 0.1209 |
+| armwait_mv | 0.008 | 0.0163 | 0.0038 | 0.0022 |
+| droop_mv | 0.576 | 0.0917 | 0.0855 | 0.1209 |

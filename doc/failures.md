@@ -224,3 +224,55 @@ from schematic runs (`signoff sim`) at the corner named.
 - **K_TAC is 9 % lower extracted than on the schematic** (6.36 against
   6.99 mV/ns at tt): the extraction puts about 106 fF on vtac, 85 fF of it
   to vssa. The trim search absorbs it; the codes move up by about three.
+
+## model
+- **Verilator lost line edges.** A nonblocking assignment with a run-time
+  delay (`y <= #(d) x`) gave only the first of three edges queued within one
+  delay. Fix: each delay line keeps its own queue of (time, level) and one
+  process emits them.
+- **Icarus 13 could not build or run the first model.** It has no
+  `string.getc()`, matched `"\r"` as the letter r, crashed in `atoreal()` on
+  an element of a string array and in automatic tasks with delays, and
+  refused array arguments and a package variable on a real port. Fix: plain
+  indexing, numeric character codes, local copies, static tester tasks and
+  one interpolation function a table.
+- **The model's hold deck read the re-arm.** Its second conversion armed at
+  the very instant the first hold was read, so a 2 ns hold at 25 C seemed to
+  droop 34 mV in 100 us. Fix: the next arm waits 1 us past the read.
+- **Line points past the line's reach.** The first line decks went to vb
+  0.70 V at gain code 31 and 50 ns, where line A drops two clock pulses in
+  the read at tt. Fix: the line decks' levels come from the TAC deck's fit
+  and stop at 0.64 V, above the 0.58 V that the trimmed gain reaches.
+- **The TAC's fitted pedestal is 16 ns, not the 10 ns of its RC.** The fit
+  takes in the whole hold sequence after STOP (steering, then the switches),
+  so the model uses the fitted figure. The tester keeps a nominal 8 ns only
+  to choose where its gain search starts.
+
+## digital
+- **Icarus saw no power-up reset edge.** With `por_n` starting at 0 the
+  reset test never saw a falling edge, so `code` stayed X. Fix: `por_n`
+  starts at X for 1 ns, then falls.
+- **An early launch misjudged the range flags.** Launching CK_IN into the
+  lines right after STOP was seen sent the first edge into line A while vb
+  still settled (30-40 mV low), enough to flip the flags near their
+  boundaries. Fix: the launch waits 8 CK_IN cycles.
+- **OpenROAD and `dont_touch` on the sampler.** `dont_touch = "true"` stopped
+  `link_design` ("stoi"), and `dont_touch = 1` stopped clock tree synthesis
+  (ODB-0370, it could not connect the sampler's clock). Fix: a synthesis hook
+  removes the attribute and `keep` holds the cell; the timing script checks
+  after routing that the sampler is still a dfxtp_1 ending at the
+  synchroniser.
+- **Ripple counters at the slow corner.** The kit's half-adder map made each
+  15-bit count a 4.7 ns chain (-2.07 ns slack). Fix: `ADDER_MAP_FILE` is
+  empty, so the counters take the flow's parallel-prefix map.
+- **A slow OR cell.** Synthesis sees only the typical view and picked an
+  or4_4 taking 1.47 ns at the slow corner into the LFSR's enable. Fix: or4 and
+  nor4 cells are on the don't-use list.
+- **OpenSTA crashed counting fanout violations.** `max_fanout_violation_count`
+  segfaults; `report_check_types -max_fanout -violators` is used instead.
+- **The gated line clocks were unconstrained endpoints.** ck_in_a and ck_in_b
+  carried generated clocks and no bound, four violations in all. Fix: their
+  insertion delay from ck_in is bounded at 3 ns (1.83 and 1.87 ns at the slow
+  corner).
+- **The events deck's flag count used `!=`,** which ngspice's control
+  language does not have (it read a vector named `!`). Fix: `ne`.

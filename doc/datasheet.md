@@ -1,0 +1,151 @@
+# daprsa datasheet
+
+daprsa is a time-to-digital converter hard macro on SKY130 for
+time-correlated single-photon counting. It measures the interval dt between
+a START and a STOP edge over 2 to 50 ns by asynchronous random sampling and
+averaging. A TAC charges a MIM hold capacitor for dt plus a pedestal, a
+buffer copies the held voltage to the control of delay line A, and the
+100 MHz CK_IN (T = 10 ns) runs through line A and through line B, which sits
+at the reference. An edge combiner rises with line B's output and falls with
+line A's, so its output CKtau has a duty cycle tau/T that grows with dt. A
+current-starved ring oscillator, whose period a 17-bit PRBS steps through 16
+codes, samples CKtau through one kit flip-flop. After N_DCO samples the ratio
+x = N_Y/N_DCO estimates tau/T with variance P1·P0/N_DCO, and a cubic
+calibration turns x into dt.
+
+The macro is the analog top `cells/daprsa.spice` and the digital top
+`rtl/daprsa_digital.sv`. The figures below come from the runs named in each
+table. "Schematic" means every block as drawn in `cells/`, "extracted" means
+the TAC and the buffer from their drawn layouts (capacitance only) with the
+other blocks schematic, and "model" means the SystemVerilog real-number model
+in `model/`, whose parameters come from transistor runs of the same corner.
+
+## Using the converter
+
+A conversion is one request on the host port. The host first writes the
+gain trim, the offset trim and the four calibration coefficients (table
+*Registers*), then pulses `req`. The control logic on CK_IN arms the TAC,
+waits for STOP, launches CK_IN into both empty lines 8 cycles after STOP was
+seen, waits 20 cycles for the hold to settle, and runs the oscillator until
+`nsamp` samples are counted. It then stops the oscillator, hands the counts
+over and resets the counters. A conversion of 2^14 samples takes 240 to
+330 us, depending on the corner.
+
+The host reads the result word from `result_a` or `result_b`, as
+`result_sel` points, captured on one edge of its own clock. Two copies are
+kept and the select moves one cycle after the new copy is written, so a read
+at any phase returns either the old word or the new one, never a mix (the
+scheme of A. Mifsud, I. Sedgwick, N. Guerrini, "Asynchronous sampling of an
+active non-synchronised time-to-digital converter", Electronics Letters,
+2019). The interval is then
+
+    x  = N_Y / N_DCO
+    dt = c0 + c1·x + c2·x² + c3·x³   (ns)
+
+For example, at typical with the coefficients of the model run below, a
+count of N_Y = 8192 in N_DCO = 16384 (x = 0.5) gives dt of about 26 ns.
+
+The flags are decided once, when CK_IN enters the empty lines: the logic
+counts line B's rising edges before line A's first one. One edge means
+0 <= tau < T (valid), none means tau < 0 (under-range, e.g. a STOP before
+START), and two or more mean tau >= T (over-range, e.g. 80 ns). A missing
+STOP ends the charge by a time-out and reads over-range. Note that
+over-range marks a wrap of tau past T, not the end of the calibrated 48 ns
+span: at the trimmed gain, 55 ns still reads valid (tau/T about 0.93).
+
+Arm must be held for 200 ns before a START: the buffer slews back from up to
+0.8 V at about 5 V/us.
+
+### Trim and calibration on the tester
+
+Each die is trimmed and calibrated once, from pins and counts only:
+
+1. Offset: at gain code 0 and a 25 ns interval (tau/T near 0.3, far from
+   both wraps), the offset code is binary-searched MSB first on 2^14-sample
+   counts towards 0.30.
+2. Gain: 5 and 45 ns are read at gain code 0. The straight line through them
+   only chooses where the search starts, because it misjudges the gain of the
+   convex transfer by several codes. The gain code is then binary-searched
+   MSB first on 50 ns counts towards 0.85. A reading that falls as the code
+   rises, or that has no CKtau edges, is taken as too high (a wrap).
+   The result and the next code up are read again, and the one nearer 0.85
+   is kept.
+3. Calibration: nine intervals evenly spaced from 2 to 50 ns, and a
+   least-squares cubic from x to dt. Its four coefficients are written to the
+   coefficient registers.
+
+## Pins
+
+### Analog top (`cells/daprsa.spice`)
+
+| pin | direction | description |
+|---|---|---|
+| start, stop | in | interval edges, 0 to vdda; STOP counts only after START, a second START is ignored |
+| arm | in | high clears the edge detector and holds C_H at vref; the conversion is armed when arm falls |
+| trim0..trim4 | in | TAC gain code, trim0 the LSB: I_T = I_u·(25 + code) |
+| otrim0..otrim4 | in | line B's offset code, otrim0 the LSB, mid-code 16 |
+| ck_in_a, ck_in_b | in | CK_IN into line A and line B (gated by the logic) |
+| en | in | oscillator enable; ckdco rests low while en is low |
+| code0..code3 | in | oscillator period code, taken on ckdco's rising edge |
+| iref | in | 10 uA bias current into a diode nfet |
+| vref | in | 0.2 V reference through 1 kOhm: C_H's reset level, both lines' V-to-I reference, line B's control |
+| cktau | out | duty-cycle output, tau/T |
+| ckdco | out | oscillator output, the sampler's clock |
+| cka, ckb | out | line A's and line B's outputs, to the range flags |
+| vtac, vb | out | hold node and buffer output, for observation only |
+| vdda, vssa | supply | analog supply, 1.62 to 1.98 V |
+
+### Digital top (`rtl/daprsa_digital.sv`)
+
+| pin | direction | width | description |
+|---|---|---|---|
+| ck_in | in | 1 | CK_IN, 100 MHz |
+| por_n | in | 1 | power-on reset, active low, asynchronous; seeds the LFSR |
+| req | in | 1 | conversion request, taken when idle |
+| wr, addr, wdata | in | 1, 3, 20 | register write on ck_in |
+| result_a, result_b | out | 33 each | the two copies of the result word |
+| result_sel | out | 1 | the copy that is current (1 = result_b) |
+| busy | out | 1 | a conversion is in progress |
+| c0, c1, c2, c3 | out | 20 each | calibration coefficients |
+| start, stop | in | 1 each | the interval edges, as at the analog top |
+| cka, ckb | in | 1 each | the lines' outputs |
+| cktau | in | 1 | to the kit sampler (sky130_fd_sc_hd__dfxtp_1) |
+| ckdco | in | 1 | oscillator clock |
+| arm | out | 1 | TAC arm |
+| trim, otrim | out | 5 each | gain and offset codes |
+| ck_in_a, ck_in_b | out | 1 each | gated CK_IN, through kit clock gates |
+| en | out | 1 | oscillator enable |
+| code | out | 4 | oscillator code from the LFSR |
+
+### Registers
+
+| address | name | width | reset | description |
+|---|---|---|---|---|
+| 0 | trim | 5 | 16 | TAC gain code |
+| 1 | otrim | 5 | 16 | line B offset code |
+| 2-5 | c0-c3 | 20 | 0 | calibration coefficients, two's complement, 10 fraction bits, in ns (LSB 0.977 ps) |
+| 6 | nsamp | 15 | 16384 | samples a conversion, copied at the request |
+
+### Result word
+
+| bits | field |
+|---|---|
+| 32 | valid: the word belongs to the last conversion |
+| 31 | over-range |
+| 30 | under-range |
+| 29:15 | N_DCO |
+| 14:0 | N_Y |
+
+A new request rewrites the word with valid low and the old counts.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| vdda | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 25 | 105 | C |
+| CK_IN frequency | | 100 | | MHz |
+| iref | | 10 | | uA |
+| vref | | 0.2 | | V |
+| interval dt | 2 | | 50 | ns |
+| re-arm time before START | 200 | | | ns |
