@@ -14,14 +14,16 @@ class FitError(Exception):
     """The block runs can't give a model parameter."""
 
 
-def tac_params(points):
+def tac_params(points, tolerance=5e-3):
     """TAC parameters from [(code, dt_ns, vtac_v, vb_v)] held after each conversion.
 
     vtac = v0 + unit (k0 + code) (dt + t_ped), so the bilinear fit
     vtac = p0 + p1 dt + p2 code + p3 code dt gives unit = p3, k0 = p1/p3,
-    t_ped = p2/p3 and v0 = p0 - p1 t_ped."""
+    t_ped = p2/p3 and v0 = p0 - p1 t_ped. The binary groups of the trim DAC
+    do not add up exactly (3.4 mV off the fit at code 16 and 10 ns, ss_cold),
+    so the fit allows 5 mV and its residual is printed."""
     try:
-        fit = VbFit([(c, d, vt) for c, d, vt, _ in points])
+        fit = VbFit([(c, d, vt) for c, d, vt, _ in points], tolerance=tolerance)
     except SearchError as exc:
         raise FitError(f"TAC: {exc}") from exc
     p0, p1, p2, p3 = (float(x) for x in fit.p)

@@ -1,41 +1,26 @@
-* daprsa: the macro's top level. It only wires the leaf blocks of cells/.
-* The conversion logic (rtl/) and its sampler, a kit dfxtp, sit outside this
-* analog top: cktau and ckdco leave it, code0..3 come back in.
-*
-* Ports:
-*   start stop arm   TAC control edges (0/vdda)
-*   trim0..trim4     TAC current trim code, trim0 the LSB
-*   otrim0..otrim4   line B's offset trim code, otrim0 the LSB
-*   ck_in_a ck_in_b  the 100 MHz clock, one driver a line (equal loads)
-*   en code0..code3  oscillator enable and period code
-*   iref             10 uA bias input (into a diode nfet)
-*   vref             0.2 V reference: C_H reset level, both lines' V-to-I
-*                    reference and line B's control
-*   cktau            duty-cycle output, tau/T
-*   ckdco            oscillator output (the sampler's clock)
-*   cka ckb          the lines' outputs, to the logic's range flags
-*   vtac vb          hold node and buffer output (observation only)
-*   vdda vssa        analog supply
+* daprsa: analog top level, wiring the leaf blocks
 .subckt daprsa start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1
 + otrim2 otrim3 otrim4 ck_in_a ck_in_b en code0 code1 code2 code3 iref vref
 + cktau ckdco cka ckb vtac vb vdda vssa
 
+* The conversion logic and its sampler (a kit dfxtp) sit outside this top:
+* cktau and ckdco leave it, and code0..code3 come back in.
 xbias iref vbn vbp vbpc vdda vssa bias
 xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda vssa tac
 xbuf vtac vb vbn vdda vssa buffer
-* line A follows the held voltage, line B sits at the reference. Line A's
+* Line A follows the held voltage and line B sits at the reference. Line A's
 * offset trim is tied to mid-code 16, so both lines keep the same devices
-* and load; line B's is searched.
+* and load.
 xla ck_in_a cka vb vref vbn vssa vssa vssa vssa vdda vdda vssa vcdl
 xlb ck_in_b ckb vref vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda vssa vcdl
 xcomb cka ckb cktau vdda vssa combiner
 xdco en code0 code1 code2 code3 vbn vbp ckdco vdda vssa dco
 
-* vref decoupling on chip: 1 pF MIM (22 x 22 um) keeps line B's control and
-* the lines' reference quiet against the 1 kOhm source and the clock's kick
+* vref decoupling, 1 pF MIM (22 x 22 um): keeps line B's control and the
+* lines' reference quiet against the 1 kOhm source and the clock's kick
 xcref vref vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* estimated wire loads of the top-level nets (about 0.1 fF/um of met2/met3)
+* estimated wire loads, about 0.1 fF/um of met2/met3
 Cw_vb   vb   vssa 20f
 Cw_cka  cka  vssa 8f
 Cw_ckb  ckb  vssa 8f

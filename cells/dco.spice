@@ -11,9 +11,10 @@ XCgn gn vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRgp vbp gp vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XCgp vdda gp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* ---- enable: NOR with the inverted enable closes the ring
-* Five inversions: a, x (slow fall), u, w (slow rise), v. With en low, x and
-* w sit at vdda and ckdco at 0, so the first edge after en is a rising one.
+* ---- enable
+* The NOR closes a ring of five inversions: a, x (slow fall), u, w (slow
+* rise), v. With en low, x and w sit at vdda and ckdco at 0, so the first
+* edge after en is a rising one.
 x_eninv en vssa vssa vdda vdda enb sky130_fd_sc_hd__inv_1
 x_nor   enb v vssa vssa vdda vdda a sky130_fd_sc_hd__nor2_1
 
@@ -28,21 +29,19 @@ XMnsw x   a   xs   vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * unit nfet (w=2 l=2 at vbn = 10 uA), source at vssa like the bias diode
 XMns  xs  gn  vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fixed part of C_X (~19 fF of MIM plus the off bank's junctions): with C_W
-* and the gate delays it sets T_MIN = P(0), >= 6 ns at ff_hot
+* and the gate delays it sets T_MIN = P(0), at least 6 ns at ff_hot
 XCx0  x vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCx1  x vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Cw_x  x vssa 2f  $ estimated wire load
 
-* ---- code bank on x: bit k = 2^k unit MIMs (1.98 x 1.98 um, ~9.3 fF each,
-* so delta = 1.25 ns at tt and 16 delta = 2T; separate instances, each its
-* own mismatch draw) behind a transmission gate sized
-* 2^k (constant RC, binary weights kept; the off gates' junctions on x are a
-* code-independent offset). While off, the bank plate is held at vdda by a
-* small pfet: x's level when the code changes.
-* The logic changes the code on ckdco's rising edge. That edge comes right
-* after x crossed Vm, and x is then held at vdda through w's slow rise
-* (about 2 ns), so a capacitor joining x shares no charge, makes no runt,
-* and the new code rules the very next period.
+* ---- code bank on x
+* Bit k is 2^k unit MIMs (~9.3 fF each, so delta = 1.25 ns at tt and
+* 16 delta = 2T), separate instances for their own mismatch draws, behind a
+* transmission gate sized 2^k for a constant RC. A small pfet holds an off
+* plate at vdda, x's level when the code changes.
+* The code changes on ckdco's rising edge, just after x crossed Vm. x is
+* then held at vdda through w's slow rise (about 2 ns), so a joining
+* capacitor shares no charge, makes no runt, and rules the next period.
 x_i0 code0 vssa vssa vdda vdda cb0 sky130_fd_sc_hd__inv_1
 x_i1 code1 vssa vssa vdda vdda cb1 sky130_fd_sc_hd__inv_1
 x_i2 code2 vssa vssa vdda vdda cb2 sky130_fd_sc_hd__inv_1
@@ -79,8 +78,9 @@ XC3f  k3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 XC3g  k3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 XC3h  k3 vssa sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 
-* ---- inverter x -> u: l=0.5 keeps the crowbar of x's slow ramp small;
-* p/n width ratio puts its threshold near vdda/2 (sets Vm)
+* ---- inverter x -> u
+* l=0.5 keeps the crowbar of x's slow ramp small, and the p/n width ratio
+* puts the threshold (Vm) near vdda/2
 XMn2  u x vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMp2  u x vdda vdda sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.35 as=0.35 pd=2.98 ps=2.98
 Cw_u  u vssa 1f  $ estimated wire load
@@ -97,11 +97,12 @@ XMpsw w  u   ws   vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 XCw0  w vssa sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 Cw_w  w vssa 1f  $ estimated wire load
 
-* ---- inverter w -> v: l=0.3, a shorter crowbar than stage u needs (C_W small)
+* ---- inverter w -> v
+* l=0.3 is enough: w's ramp on the small C_W is short, and so is its crowbar
 XMn4  v w vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 ad=0.17 as=0.17 pd=1.78 ps=1.78
 XMp4  v w vdda vdda sky130_fd_pr__pfet_01v8 w=1.6 l=0.3 ad=0.46 as=0.46 pd=3.78 ps=3.78
 Cw_v  v vssa 1f  $ estimated wire load
 
-* ---- output: kit buf_2 drives the sampler's CLK and the logic's clock input
+* ---- output to the sampler and logic clocks
 x_out v vssa vssa vdda vdda ckdco sky130_fd_sc_hd__buf_2
 .ends dco

@@ -1,35 +1,12 @@
-* tac: time-to-amplitude converter with a one-shot edge detector.
-*
-* Ports: start stop  rising edges bound the interval (STOP counts only after
-*                    START; a second START is ignored)
-*        arm         high clears the detector and holds C_H at vref; the
-*                    conversion is armed when arm falls
-*        trim0..trim4  I_T = I_u * (25 + code), I_u from bias (1/3 uA at
-*                    10 uA iref), code = trim4..trim0 binary; static pins
-*        vref        reset level of C_H (0.2 V)
-*        vb          the buffer's copy of vtac: dump node of I_T and the
-*                    T-switch's middle node in hold
-*        vbp vbpc    pfet unit gate and cascode gate from bias
-*        vtac        the held voltage on C_H (2 pF)
-*        vdda vssa
-*
-* Sequence: armed: I_T flows to vb, the middle node m is tied to vref and
-* the inner switch ties C_H to m, so C_H waits at vref however long the wait.
-* START: one transition releases m from vref and steers I_T into a -> m -> C_H.
-* STOP + t_ped (an RC delay, about 10 ns at tt, the pedestal that gives tau0):
-* I_T is steered back to vb, then the inner switch opens, then the outer,
-* then m is tied to vb, so the inner switch holds C_H with about zero volts
-* across it. Only C_H, the inner switch's drain and the buffer's gate touch
-* vtac. A time-out from START (86 ns at tt) ends the charge on a
-* missing STOP, bounding vtac.
+* tac: time-to-amplitude converter with a one-shot edge detector
 .subckt tac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda vssa
 
-* ---- I_T: 56 cascoded pfet units at vbp, each its own instance so that the
-* trim steps see real unit mismatch. w=1 l=18: the current density of the
-* bias's pfet diode (w=4 l=2 at 10 uA) scaled to I_u = 1/3 uA, and a long
-* channel for matching and output resistance. 25 always on (k0),
-* then binary groups of 1, 2, 4, 8, 16 for the 5-bit code: range
-* (25+31)/25 = 2.24x in steps of 4 % or less.
+* ---- I_T current units
+* I_T = I_u (25 + code) from 56 cascoded pfet units, each its own instance
+* so that the trim steps see real unit mismatch. w=1 l=18 is the bias pfet
+* diode's current density scaled to I_u = 1/3 uA, with a long channel for
+* matching and output resistance. 25 are always on (k0), then binary groups
+* of 1 to 16: a range of 2.24x in steps of 4 % or less.
 XMUk_0 sk vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUk_1 sk vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUk_2 sk vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,8 +63,9 @@ XMU4_12 s4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.5
 XMU4_13 s4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU4_14 s4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU4_15 s4 vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Cascodes, W/L = 1 a unit (18 times the unit's: low overdrive, so the
-* output swings to about 1.2 V even at ss_cold), gates at vbpc.
+
+* cascodes, W/L = 1 a unit (18 times the unit's): low overdrive, so the
+* output swings to about 1.2 V even at ss_cold
 XMCk q vbpc sk vdda sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMC0 t0 vbpc s0 vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC1 t1 vbpc s1 vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,13 +73,12 @@ XMC2 t2 vbpc s2 vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 XMC3 t3 vbpc s3 vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC4 t4 vbpc s4 vdda sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Trim steering: each group's current goes to q (bit set) or to vssa, so the
-* group's cascode stays saturated and a code change makes no spike in I_T.
-* To q through a transmission gate (nfet w=2 + lvt pfet w=2 l=0.35, its
-* well on q: a bit that is off has its node at vssa, which would otherwise
-* forward-bias q's junction into the well): q reaches 0.9 V, past where an
-* nfet alone passes at ss_cold. To vssa through
-* an nfet w=1.
+* ---- trim steering
+* Each group's current goes to q (bit set) or to vssa, so its cascode stays
+* saturated and a code change makes no spike in I_T. The transmission gate
+* to q lets q reach 0.9 V, past where an nfet alone passes at ss_cold. Its
+* lvt pfet's well is on q, because an off bit's node sits at vssa and a well
+* there would forward-bias q's junction.
 xti0 trim0 vssa vssa vdda vdda tn0 sky130_fd_sc_hd__inv_1
 xti1 trim1 vssa vssa vdda vdda tn1 sky130_fd_sc_hd__inv_1
 xti2 trim2 vssa vssa vdda vdda tn2 sky130_fd_sc_hd__inv_1
@@ -128,80 +105,87 @@ XMD2 t2 tn2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMD3 t3 tn3 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD4 t4 tn4 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- One-shot edge detector (kit flops with asynchronous reset).
-* q1: START seen (a second START clocks in 1 again: ignored).
-* q2: STOP seen after START (D = q1, so a STOP before START clocks in 0).
+* ---- one-shot edge detector
+* q1 is START seen, and a second START clocks in 1 again. q2 is STOP seen
+* after START (D = q1, so a STOP before START clocks in 0). arm high clears
+* both, and the conversion is armed when arm falls.
 xia arm vssa vssa vdda vdda armb sky130_fd_sc_hd__inv_1
 xf1 start vdda armb vssa vssa vdda vdda q1 sky130_fd_sc_hd__dfrtp_1
 xf2 stop q1 armb vssa vssa vdda vdda q2 sky130_fd_sc_hd__dfrtp_1
-* t_ped: q2 -> RC -> qe, about 0.7 * 50 kOhm * 0.2 pF plus gates: 10 ns at
-* tt (7.7 at ff_hot, 16 at ss_cold: poly R +-12.5 %, MIM C +-11 %). It is
-* the pedestal that gives tau0 >= 0.1 T; the inverter trips near vdda/2.
-* A pfet resets rc at once when arm clears q2.
+
+* t_ped: q2 -> RC -> qe, about 0.7 * 50 kOhm * 0.2 pF plus gates, 10 ns at
+* tt (7.7 at ff_hot, 16 at ss_cold). It is the pedestal that gives
+* tau0 >= 0.1 T. A pfet resets rc at once when arm clears q2.
 xid q2 vssa vssa vdda vdda q2b sky130_fd_sc_hd__inv_1
 XRD q2b rc vssa sky130_fd_pr__res_high_po w=0.35 l=50
 XCD rc vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMRD rc q2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xie rc vssa vssa vdda vdda qe sky130_fd_sc_hd__inv_1
-* Time-out: q1 -> RC (twice the R, five times the C: ten times t_ped,
-* 86 ns at tt, 68 at ff_hot, 121 at ss_cold) -> qto. A missing STOP
-* (or a STOP before START) ends the charge there, so vtac stops near
-* vref + K_TAC * t_to instead of at the source's compliance, and the hold
-* sequence runs as usual. Always past 50 ns + t_ped, which it tracks.
+
+* time-out: q1 -> RC -> qto, ten times t_ped (86 ns at tt, 68 at ff_hot,
+* 121 at ss_cold), always past 50 ns + t_ped, which it tracks. A missing
+* STOP (or a STOP before START) ends the charge there, so vtac stops near
+* vref + K_TAC * t_to instead of at the source's compliance.
 xiq q1 vssa vssa vdda vdda q1c sky130_fd_sc_hd__inv_1
 XRT q1c rct vssa sky130_fd_pr__res_high_po w=0.35 l=100
 XCT rct vssa sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMRT rct q1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xit rct vssa vssa vdda vdda qto sky130_fd_sc_hd__inv_1
-* qeb: neither STOP + t_ped nor the time-out has come.
+
+* neither STOP + t_ped nor the time-out yet
 xieb qe qto vssa vssa vdda vdda qeb sky130_fd_sc_hd__nor2_1
 xiex qeb vssa vssa vdda vdda qx sky130_fd_sc_hd__inv_1
-* chg = q1 & !qx: I_T into C_H. q1b releases m from vref in the same
-* transition as the steer (one gate each from q1).
+* chg = q1 & !qx steers I_T into C_H. q1b releases m from vref in the same
+* transition (one gate each from q1).
 xnc q1 qeb vssa vssa vdda vdda chgb sky130_fd_sc_hd__nand2_1
 xic chgb vssa vssa vdda vdda chg sky130_fd_sc_hd__inv_1
 xi1 q1 vssa vssa vdda vdda q1b sky130_fd_sc_hd__inv_1
-* hold = q1 & qx, then in order: inner off, outer off, m tied to vb.
+* hold = q1 & qx, then in order: inner off, outer off, m tied to vb
 xnh q1 qx vssa vssa vdda vdda hb sky130_fd_sc_hd__nand2_1
 xdi hb vssa vssa vdda vdda gin sky130_fd_sc_hd__dlygate4sd3_1
 xdo gin vssa vssa vdda vdda gout sky130_fd_sc_hd__dlygate4sd3_1
-* tie on when hold and the outer switch already open; off at once on arm.
+* tie on once the outer switch is open, off at once on arm
 xnt gout hb vssa vssa vdda vdda gtie sky130_fd_sc_hd__nor2_1
 
-* ---- Steering and T-switch: transmission gates of an nfet and an lvt pfet
-* (l=0.35) whose n-well sits on the switch's upstream node, not on vdda. At
-* ss_cold (1.62 V) an nfet alone stops passing near 0.6 V and a pfet with its
-* well at vdda starts only near 0.9 V; the lvt pfet without body effect
-* closes that gap. The current only flows downstream, so no well diode
-* is forward-biased.
-* Steer pair, w=4 each: I_T (up to 19 uA) with under 0.1 V drop at ss_cold.
+* ---- steering and T-switch
+* Transmission gates of an nfet and an lvt pfet whose n-well sits on the
+* switch's upstream node, not on vdda. At ss_cold an nfet alone stops
+* passing near 0.6 V and a pfet with its well at vdda starts only near
+* 0.9 V. The lvt pfet without body effect closes that gap, and since the
+* current only flows downstream no well diode is forward-biased.
+* steer pair, w=4: I_T (up to 19 uA) with under 0.1 V drop at ss_cold
 XMSC q chg a vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSCp q chgb a q sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSD q chgb vb vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSDp q chg vb q sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Outer switch a -> m, as the steer.
+
+* outer switch a -> m, sized as the steer
 xigo gout vssa vssa vdda vdda goutb sky130_fd_sc_hd__inv_1
 XMSO a gout m vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSOp a goutb m a sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Inner switch m -> vtac, the only device on vtac. The nfet (w=1) keeps its
-* junction to the substrate, the hold node's main leak, small. The pfet's
-* well is m, which the buffer holds at vtac in hold, so its junction on vtac
-* sits at about 0 V and does not leak: it is made wide (w=4) to carry I_T
-* near 0.6 V at ss_cold.
+
+* Inner switch m -> vtac, the only device on vtac besides C_H and the
+* buffer's gate. A narrow nfet keeps its substrate junction, the hold node's
+* main leak, small. The pfet's well is m, which the buffer holds at vtac in
+* hold, so its junction does not leak and it is made wide to carry I_T near
+* 0.6 V at ss_cold.
 xigi gin vssa vssa vdda vdda ginb sky130_fd_sc_hd__inv_1
 XMSI m gin vtac vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSIp m ginb vtac m sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* m tied to vb in hold, so the inner switch sees about 0 V (no channel
-* leakage). No DC current: minimum size.
+
+* m tied to vb in hold, so the inner switch sees about 0 V and its channel
+* does not leak. No DC current, so minimum size.
 xigt gtie vssa vssa vdda vdda gtieb sky130_fd_sc_hd__inv_1
 XMTI m gtie vb vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMTIp m gtieb vb vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Reset path: m tied to vref (0.2 V, an nfet passes it well) while armed;
-* with the inner switch on, C_H settles to vref in well under 100 ns.
+
+* reset: m tied to vref while armed, and through the inner switch C_H waits
+* at vref however long the wait (settled in well under 100 ns)
 XMRS m q1b vref vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- Hold capacitor, about 1.8 pF: two 21 x 21 um MIM plates, top plate on
-* vtac. Below 2 pF to re-centre the gain trim: K_TAC rises as C_H falls.
+* ---- hold capacitor C_H
+* about 1.8 pF, top plates on vtac. Below 2 pF to re-centre the gain trim,
+* because K_TAC rises as C_H falls.
 XCH1 vtac vssa sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCH2 vtac vssa sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 

@@ -2,7 +2,7 @@
 
 .subckt vcdl_stage in out vp vn vdda vssa
 * switches at minimum size: they only steer Is, and their gates load the
-* previous restorer, not a starved node.
+* previous restorer, not a starved node
 XMP s in sp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN s in sn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * starvers: Is on each edge. Small on purpose: a starver's channel charge
@@ -28,15 +28,13 @@ Cw_out out vssa 0.5f $ estimated wire load
 
 .subckt vcdl in out vctrl vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda vssa
 * --- bias from vbn -----------------------------------------------------------
-* The devices that set I_dp below are built from the bias unit's L (2)
-* and W/L, so they copy its current over corners, with many times its
-* area for matching. The nfets at vbn (XMB1, XMK) are 4 x 4 units of
-* w=2 l=2: 16 times the area, a quarter of the mismatch. A single w=6 l=6
-* nfet sank 12.3 uA at tt where the unit sinks 9.7 uA, and 13.5 uA at
-* ss_cold; a string of six w=12 l=2 still sank 10.8 uA at ss_cold
-* (narrow-width effect). The pfets (XMB2, XMS1, XMS2) are strings of six
-* l=2 units, each six times the unit's width: 36 times the area, and
-* within 4 % of 6 x 6 arrays of the unit over corners.
+* The devices that set I_dp are built from the bias unit's L and W/L, so
+* they copy its current over corners, with many times its area for
+* matching. The nfets at vbn (XMB1, XMK) are 4 x 4 units of w=2 l=2, a
+* quarter of the mismatch. A single w=6 l=6 nfet sank 12.3 uA at tt where
+* the unit sinks 9.7 uA (narrow-width effect). The pfets (XMB2, XMS1, XMS2)
+* are strings of six l=2 units, each six times the unit's width, within 4 %
+* of 6 x 6 arrays of the unit over corners.
 * pb: about 9 uA into the pfet diode (the stacks' body effect)
 XMB1_00 pb vbn mb1_01 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB1_01 mb1_01 vbn mb1_02 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -120,7 +118,7 @@ Cw_f f vssa 2f $ estimated wire load
 * wide (124 um2, gm/Id about 16), and its W/L sets the copy ratio. Its
 * gate and XMCP's hold vp against the stages' kick-back without a MIM.
 * The price is a slower vp: after a control step vn settles to 0.1 % in
-* 156 ns at tt, against 96 ns with the first cut's small diode and MIM.
+* 156 ns at tt, against 96 ns with a small diode and a MIM.
 XMDP vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=59 l=2.1 ad=17.1 as=17.1 pd=118.6 ps=118.6
 * R3: Ir = (VDD - Vsg)/R3, about 1.0 uA at tt, also through the diode. Ir
 * rises with VDD and with a low R corner, so the fixed part of the

@@ -1,6 +1,6 @@
-# daprsa digital: clocks, ports and exceptions for daprsa_digital, or for
-# daprsa_logic alone when it is the top (no ck_in port)
+# daprsa digital: clocks, ports and exceptions
 
+# daprsa_logic alone as the top has no ck_in port
 set digital_top [expr {[llength [get_ports -quiet ck_in]] > 0}]
 
 # oscillator clock

@@ -1,11 +1,9 @@
 // tester: the macro model and its conversion logic on a production tester.
-// We drive the pins as a tester would and trim, calibrate and measure from
-// pins and counts only: the offset and gain searches, a cubic calibration,
-// INL and sigma. Each conversion also reports its expected reading, the
-// time average of cktau over the counting window, which is E[N_Y/N_DCO]
-// without the sampling noise. The die cases follow; +mode=trim stops after
-// the trim, +mode=read reads cktau as the transistor chain bench does, and
-// +mode=sigma measures sigma alone at given codes.
+// We drive the pins as a tester would and trim, calibrate and measure from pins
+// and counts only: the offset and gain searches, a cubic calibration, INL,
+// sigma and the die cases. Each conversion also reports its expected reading,
+// the time average of cktau over the counting window, which is E[N_Y/N_DCO]
+// without the sampling noise.
 `timescale 1ns/1fs
 
 module tester;
@@ -225,7 +223,7 @@ module tester;
         return a > b ? a - b : b - a;
     endfunction
 
-    // ---- trim: offset code, then gain code (steps 1 and 2)
+    // ---- trim: offset code, then gain code
     int  found_otrim, found_trim, pred_code;
     real taut_50, taut_50_expected, taut_2_expected;
 
@@ -423,7 +421,6 @@ module tester;
         best_code(offset_code, best);
     endtask
 
-
     // ---- the tester sequence
 
     real dt_inl[N_INL], x_inl[N_INL], error_inl[N_INL];
@@ -454,10 +451,10 @@ module tester;
         real e, busy, residual, mean, sigma, busy_mean, gain;
         bit  ok, all_ok;
 
-        // 1-2: trim
+        // trim
         trim_report();
 
-        // 3: calibration
+        // calibration
         $fdisplay(curves, "# calibration: dt_ns expected_taut fit_ns");
         for (int i = 0; i < N_CAL; i++) begin
             cal_dt[i] = 2.0 + 6.0 * real'(i);
@@ -476,7 +473,7 @@ module tester;
         $display("cal_c3_ns = %.6g", fit_raw[3]);
         $display("cal_residual_pct = %.5f", residual / FULL_SCALE_NS * 100.0);
 
-        // 4: INL on fresh conversions
+        // INL on fresh conversions
         $fdisplay(curves, "# inl: dt_ns expected_taut dt_estimate_ns error_pct_fs");
         worst = 0;
         for (int i = 0; i < N_INL; i++) begin
@@ -490,7 +487,7 @@ module tester;
         $display("inl_pct = %.5f", distance(error_inl[worst], 0.0));
         $display("inl_signed_worst_pct = %.5f", error_inl[worst]);
 
-        // 5: sigma at 25 ns; the LFSR runs on between conversions
+        // sigma at 25 ns, the LFSR running on between conversions
         $fdisplay(curves, "# sigma at 25 ns: n_dco runs mean_t sigma_t sigma_bernoulli_t");
         sigma_n = '{n_main / 16, n_main / 4, n_main};
         for (int k = 0; k < 3; k++) begin
@@ -504,7 +501,7 @@ module tester;
         $display("sigma_runs = %0d", N_SIGMA);
         $display("conv_us = %.3f", busy_mean * 1.0e-3);
 
-        // 6: die cases, each a fresh trim
+        // die cases, each a fresh trim
         all_ok = 1'b1;
 
         // the die's TAC gain: the first on a 0.02 grid up from 1 whose best
@@ -603,6 +600,8 @@ module tester;
         rst_n = 1'b1;
         #10.0;
 
+        // +mode=trim stops after the trim, +mode=read reads cktau as the
+        // transistor chain bench does, +mode=sigma measures sigma at given codes
         if (mode == "tester" || mode == "trim") begin
             curves = $fopen("model_curves.txt", "w");
             if (curves == 0) $fatal(1, "tester: can't write model_curves.txt");

@@ -1,10 +1,10 @@
 // daprsa_control: one conversion per host request, on CK_IN.
 // A request arms the TAC and waits for STOP or the time-out. The lines, gated
-// off since the last conversion and so empty, open together on one CK_IN edge
-// once the buffer has settled, because each edge takes its delay from vb at
-// entry. The oscillator counts after the hold settle. The result is handed
-// over and the counters reset only after the oscillator has stopped, so every
-// reset of the ckdco domain moves while its clock is still.
+// off since the last conversion and so empty, then open together on one CK_IN
+// edge once the buffer has settled, because each edge takes its delay from vb
+// at entry, and the oscillator counts after the hold settle. The result is
+// handed over and the counters reset only after the oscillator has stopped,
+// so every reset of the ckdco domain moves while its clock is still.
 `timescale 1ns/1ps
 `default_nettype none
 

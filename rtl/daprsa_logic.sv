@@ -1,10 +1,4 @@
-// daprsa_logic: the conversion logic's top, clocked by the oscillator.
-// The sampler is the kit's static flip-flop (sky130_fd_sc_hd__dfxtp_1),
-// instantiated here and kept, so that the flow times its hold path into the
-// synchroniser; its output never floats through the clock's low phase. cktau
-// is asynchronous to ckdco: the sampler and the synchroniser flop in
-// daprsa_core are the two synchroniser stages.
-// Reset rules, timing and bit orders: see daprsa_core.
+// daprsa_logic: the sampler flop and the conversion logic, on ckdco
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -23,6 +17,9 @@ module daprsa_logic (
 
     wire sample;
 
+    // The kit's static flop is instantiated and kept, so that the flow times its
+    // hold path into the synchroniser and its output never floats through the
+    // clock's low phase. cktau is asynchronous to ckdco.
     (* keep, dont_touch = "true" *)
     sky130_fd_sc_hd__dfxtp_1 u_sampler (
         .CLK (ckdco),

@@ -1,10 +1,4 @@
-// daprsa_range: line B's edges before line A's first edge, after the launch
-// into empty lines. Both lines take the same CK_IN edge, so the count is 0
-// for tau < 0, 1 for 0 <= tau < T and 2 or more for tau >= T. The count runs
-// on ckb as a saturating thermometer code (one bit moves per edge), and the
-// first cka edge copies it, so a ckb edge that meets that cka edge can only
-// leave the count at one of its two neighbours. The outputs are static from
-// the first cka edge until clear and are read through synchronisers.
+// daprsa_range: line B's edges ahead of line A's first edge, as range flags
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -19,11 +13,17 @@ module daprsa_range (
 
     logic [1:0] count;       // thermometer: 00, 01, 11
 
+    // Both lines take the same CK_IN edge into empty lines, so the count is 0
+    // for tau < 0, 1 for 0 <= tau < T and 2 or more for tau >= T. It is a
+    // saturating thermometer code (one bit moves per edge), so a ckb edge that
+    // meets the copying cka edge can only leave one of its two neighbours.
     always_ff @(posedge ckb or posedge clear) begin
         if (clear) count <= 2'b00;
         else       count <= {count[0], 1'b1};
     end
 
+    // the first cka edge copies the count, and the flags stay static until
+    // clear, to be read through synchronisers
     always_ff @(posedge cka or posedge clear) begin
         if (clear) begin
             decided <= 1'b0;

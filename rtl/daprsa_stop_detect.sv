@@ -1,11 +1,4 @@
-// daprsa_stop_detect: STOP seen, and whether START came before it.
-// START and STOP are short asynchronous pulses, too short for a
-// synchroniser to catch, so each sets a flop on its own rising edge; the
-// control reads both through synchronisers once they are static. A STOP
-// clocks in the START flop's state, so a STOP ahead of START is told apart
-// from a normal one (the TAC ignores it). When START and STOP coincide the
-// order flop may go metastable; it settles long before it is read, and
-// either answer is right for an interval near zero.
+// daprsa_stop_detect: STOP seen, and whether START came before it
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -19,12 +12,18 @@ module daprsa_stop_detect (
 
     logic start_seen;
 
+    // START and STOP are asynchronous pulses too short for a synchroniser to
+    // catch, so each sets a flop on its own rising edge. The control reads
+    // them through synchronisers once they are static.
     always_ff @(posedge start or posedge clear) begin
         if (clear) start_seen <= 1'b0;
         else       start_seen <= 1'b1;
     end
 
-    // first STOP only: later ones leave both flops as they are
+    // First STOP only, and later ones leave both flops as they are. A STOP ahead
+    // of START clocks in 0 (the TAC ignores it). When the two coincide the order
+    // flop may go metastable, but it settles long before it is read and either
+    // answer is right for an interval near zero.
     always_ff @(posedge stop or posedge clear) begin
         if (clear) begin
             stop_seen    <= 1'b0;
