@@ -1,4 +1,4 @@
-events: error events on the TAC, each followed by a clean 25 ns conversion, and the range flags
+events: error events on the TAC, each followed by a clean 25 ns conversion
 vdd vdda 0 {vdd}
 vsup vsup 0 1.8
 iref vsup iref 10u
@@ -54,28 +54,10 @@ xip so 0 0 vdda vdda stop sky130_fd_sc_hd__inv_1
 xia ar 0 0 vdda vdda arm sky130_fd_sc_hd__inv_1
 xt start stop arm lo lo hi hi lo vref vb vbp vbpc vtac vdda 0 tac
 xbuf vtac vb vbn vdda 0 buffer
-* the line pair and the combiner. CK_IN is gated off through the charge and
-* launched into both empty lines at +227 ns of each cycle (a low phase of
-* the clock, once the hold has begun after the longest event) for three
-* edges, the way the logic's clock gate does it; the lines empty again
-* long before the next cycle. Line B sits at mid offset code 16.
-vckr ckr 0 pulse({vdd} 0 0 100p 100p 4.9n 10n)
-xckr ckr 0 0 vdda vdda ck_s sky130_fd_sc_hd__inv_2
-vgr gr 0 pwl(0 {vdd} 227n {vdd} 227.1n 0 257n 0 257.1n {vdd}
-+ 727n {vdd} 727.1n 0 757n 0 757.1n {vdd} 1227n {vdd} 1227.1n 0 1257n 0 1257.1n {vdd}
-+ 1727n {vdd} 1727.1n 0 1757n 0 1757.1n {vdd} 2227n {vdd} 2227.1n 0 2257n 0 2257.1n {vdd}
-+ 2727n {vdd} 2727.1n 0 2757n 0 2757.1n {vdd} 3227n {vdd} 3227.1n 0 3257n 0 3257.1n {vdd}
-+ 3727n {vdd} 3727.1n 0 3757n 0 3757.1n {vdd} 4227n {vdd} 4227.1n 0 4257n 0 4257.1n {vdd}
-+ 4727n {vdd} 4727.1n 0 4757n 0 4757.1n {vdd} 5227n {vdd} 5227.1n 0 5257n 0 5257.1n {vdd}
-+ 5727n {vdd} 5727.1n 0 5757n 0 5757.1n {vdd} 6227n {vdd} 6227.1n 0 6257n 0 6257.1n {vdd}
-+ 6727n {vdd} 6727.1n 0 6757n 0 6757.1n {vdd})
-xgr gr 0 0 vdda vdda gate sky130_fd_sc_hd__inv_1
-xga ck_s gate 0 0 vdda vdda in_a sky130_fd_sc_hd__and2_1
-xgb ck_s gate 0 0 vdda vdda in_b sky130_fd_sc_hd__and2_1
+* line A as the buffer's load; its clock is idle, so only its vctrl pins load vb
+xck vdda 0 0 vdda vdda in_a sky130_fd_sc_hd__inv_2
 xla in_a cka vb vref vbn lo lo lo lo hi vdda 0 vcdl
-xlb in_b ckb vref vref vbn lo lo lo lo hi vdda 0 vcdl
-xcomb cka ckb cktau vdda 0 combiner
-xct cktau 0 0 vdda vdda cktau_b sky130_fd_sc_hd__inv_1
+xca cka 0 0 vdda vdda cka_b sky130_fd_sc_hd__inv_1
 
 * sampler, loaded by the synchroniser's second flop: it captures a 1 at
 * 100 ns and a 0 at 1200 ns, and each time its clock then stays low for
@@ -91,7 +73,7 @@ xsyn clk q 0 0 vdda vdda q2 sky130_fd_sc_hd__dfxtp_1
 .tran 0.1n 7000n 0 1n
 .control
 set num_threads=1
-save v(vb) v(vtac) v(q) v(vdda) v(xt.chg) v(cka) v(ckb)
+save v(vb) v(vtac) v(q) v(vdda) v(xt.chg)
 run
 let vdd = v(vdda)[0]
 let vh = vdd/2
@@ -136,77 +118,6 @@ while k < 14
   let vtk[k] = vtm
   let k = k + 1
 end
-
-* range flags: line B's rising edges before line A's first one after each
-* launch (0 under-range, 1 valid, 2 or more over-range)
-let nfl = vector(14)
-let k = 0
-while k < 14
-  let tl = k*500e-9 + 227e-9
-  let ta = 0
-  meas tran ta when v(cka)=$&vh rise=1 td=$&tl
-  if ta < tl + 1e-9
-    let found = 0
-  end
-  let n = 0
-  let m = 1
-  while m < 4
-    let tb = 0
-    meas tran tb when v(ckb)=$&vh rise=$&m td=$&tl
-    if tb > tl
-      if tb < ta
-        let n = n + 1
-      end
-    end
-    let m = m + 1
-  end
-  let nfl[k] = n
-  let k = k + 1
-end
-* expected: 1 for the 25 ns conversions and the two STARTs, 2 for no STOP,
-* STOP before START and 80 ns. 55 and 60 ns sit near T at gain code 12, so
-* each may read valid or over-range, but never under-range, and the count
-* must not fall as the interval grows.
-let flags_ok = 1
-let k = 0
-while k < 14
-  let want = 1
-  if k = 2
-    let want = 2
-  end
-  if k = 4
-    let want = 2
-  end
-  if k = 12
-    let want = 2
-  end
-  if k = 8
-    let want = nfl[8]
-  end
-  if k = 10
-    let want = nfl[10]
-  end
-  if nfl[k] ne want
-    let flags_ok = 0
-  end
-  let k = k + 1
-end
-if nfl[8] lt 1
-  let flags_ok = 0
-end
-if nfl[8] gt nfl[10]
-  let flags_ok = 0
-end
-if nfl[10] gt nfl[12]
-  let flags_ok = 0
-end
-let fl_clean = nfl[1]
-let fl_nostop = nfl[2]
-let fl_stopfirst = nfl[4]
-let fl_twostart = nfl[6]
-let fl_55 = nfl[8]
-let fl_60 = nfl[10]
-let fl_80 = nfl[12]
 
 let vbref = vbk[1]
 let first = (vbk[0] - vbref)*1e3
@@ -269,14 +180,6 @@ echo "vtac_80ns_v = $&vt_80"
 echo "q_hold_err_v = $&qerr"
 echo "q_hold_err1_v = $&qe1"
 echo "q_hold_err0_v = $&qe0"
-echo "flag_clean = $&fl_clean"
-echo "flag_nostop = $&fl_nostop"
-echo "flag_stopfirst = $&fl_stopfirst"
-echo "flag_twostart = $&fl_twostart"
-echo "flag_55ns = $&fl_55"
-echo "flag_60ns = $&fl_60"
-echo "flag_80ns = $&fl_80"
-echo "flags_ok = $&flags_ok"
 echo "found = $&found"
 .endc
 .end

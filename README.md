@@ -12,8 +12,10 @@ through one kit flip-flop. N_Y/N_DCO estimates tau/T with variance
 P1·P0/N_DCO (T. Wu, R. Yang, T.-C. Hsueh, "Random Sampling-and-Averaging
 Techniques for Single-Photon Arrival-Time Detections in Quantum
 Applications: Theoretical Analysis and Realization Methodology", IEEE TCAS-I
-69(4), 2022, Sections II-III). Its main figure, calibrated INL within 0.5 %
-of full scale, comes with the real-number model of the next stage.
+69(4), 2022, Sections II-III). Its main figure is calibrated INL within 0.5 %
+of full scale, shown at every corner on a SystemVerilog real-number model
+whose parameters come from transistor runs at the same corner. The
+datasheet is `doc/datasheet.md`.
 
 ```
  START,STOP ─►┌──────── tac ────────┐ vtac  ┌────────┐ vb  ┌────────┐ cka ┌──────────┐
@@ -95,13 +97,15 @@ design failure in `doc/failures.md` and every review finding in
 ## Use
 
 Two commands do all set-up on a fresh machine of this kind (Debian with the
-open analog tools: ngspice with its Icarus bridge, Icarus Verilog, Magic,
-netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and `signoff`):
+open analog and digital tools: ngspice with its Icarus bridge, Icarus
+Verilog, Verilator, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, Magic, netgen, KLayout, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`):
 
     make convert    # one conversion at typical: 25 ns, 64 samples;
                     # prints N_Y/N_DCO against tau/T
-    make test       # the short tests, the logic's tests, the layouts, then
-                    # signoff run on every configuration in signoff/
+    make test       # the short tests, the logic's tests, the layouts and the
+                    # model, then signoff run on every configuration in signoff/
 
 `signoff` is the project's sign-off tool and the project needs it: it runs
 the benches at every corner and holds each figure to the specification's
@@ -113,11 +117,16 @@ not built yet. `.ci/run` runs `make test` and prints that list.
 Trimming a part takes two static codes, searched in this order: the offset
 of line B (`otrim0..4`, mid-code 16) so that a 25 ns interval at gain code 0
 reads tau/T = 0.30, then the TAC's gain (`trim0..4`) so that 50 ns reads
-0.85. START must come at least 200 ns after `arm` rises, so that vb has
-returned to vref after an interval of up to 80 ns or a missing STOP.
+0.85. A cubic through nine calibration intervals then turns N_Y/N_DCO into
+dt. START must come at least 200 ns after `arm` rises, so that vb has
+returned to vref after an interval of up to 80 ns or a missing STOP. The
+datasheet gives the pins, registers and the tester's sequence.
 
 Other targets: `make layout` draws the TAC and the buffer (GDS in
-`build/layout`); `make pair` runs the line pair over 10 mismatch seeds;
+`build/layout`); `make model` builds the model's tester and
+`make -C model run` runs it on a typed-in typical parameter file; `make
+plots` writes the datasheet's plots from a sign-off run; `make pair` runs
+the line pair over 10 mismatch seeds;
 `make convergence` writes `doc/convergence.md`; `make crossings` writes
 `doc/crossings.md`; `make block BENCH=tac_tran CORNER=ss_cold` runs one
 block bench of `benches/blocks/`; `make -C rtl test` the logic's Icarus
@@ -129,8 +138,10 @@ tests; `make unit` the Python tests.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: bias, tac, buffer, vcdl, combiner, dco; `daprsa.spice` wires them |
 | `layout/` | the Magic scripts that draw the TAC and the buffer, and the script that renders their pictures |
-| `rtl/` | the conversion logic (SystemVerilog) and its d_cosim wrapper |
-| `benches/` | the row benches, their measurement code, and `blocks/` for block benches |
+| `rtl/` | the digital top `daprsa_digital` (control on CK_IN, range flags, result hand-over, registers) and the conversion logic on the oscillator clock, with its d_cosim wrapper |
+| `model/` | the real-number model of the analog macro, one module a block, and the tester sequence |
+| `flow/` | the ORFS configuration, constraints and timing script for the digital top |
+| `benches/` | the row benches (decks and command benches: transfer, model, sampling, logic, flow), their measurement code, and `blocks/` for block benches |
 | `signoff/` | `daprsa.toml` (kind models), `tac.toml` and `buffer.toml` (kind analog), the locked `daprsa.limits.toml`, `pending` |
-| `tests/` | Python tests of every measurement and search; `rtl/` the logic's tests; `faults/` planted faults |
-| `doc/` | design review table, design failures, convergence table, corner crossings, layout pictures |
+| `tests/` | Python tests of every measurement, search and fit; `rtl/` and `logic/` the logic's tests; `cases/` inputs written here; `faults/` planted faults |
+| `doc/` | datasheet and its plots, design review table, design failures, attempts at unmet rows, convergence table, corner crossings, layout pictures |

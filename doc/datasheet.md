@@ -51,7 +51,8 @@ counts line B's rising edges before line A's first one. One edge means
 START), and two or more mean tau >= T (over-range, e.g. 80 ns). A missing
 STOP ends the charge by a time-out and reads over-range. Note that
 over-range marks a wrap of tau past T, not the end of the calibrated 48 ns
-span: at the trimmed gain, 55 ns still reads valid (tau/T about 0.93).
+span, so an interval somewhat longer than 50 ns can still read valid. The
+host can reject those by their dt estimate.
 
 Arm must be held for 200 ns before a START: the buffer slews back from up to
 0.8 V at about 5 V/us.

@@ -276,3 +276,10 @@ from schematic runs (`signoff sim`) at the corner named.
   corner).
 - **The events deck's flag count used `!=`,** which ngspice's control
   language does not have (it read a vector named `!`). Fix: `ne`.
+- **Flags in the events deck launched too early.** The first try launched
+  CK_IN at +227 ns of each events cycle. At ss_cold the time-out ends a
+  charge without STOP only at +221 ns, so the first edges saw vb still
+  settling, and a missing STOP read valid (tau 7.4 ns). The extra clocked
+  lines also moved the events deck's recovery figure at ss_cold from 0.06
+  to 1.44 mV. Fix: the flags have their own deck (`benches/flags.sp`),
+  which launches at +297 ns, and the events deck is as it was.
