@@ -5,8 +5,6 @@ droop: hold droop of vtac over 300 us, and the armed wait before START
 *   B  300 us armed wait, 2 ns interval (compared with A at the same point)
 *   C  1 us armed wait, 50 ns interval, 300 us hold
 * Each hold is read from 1 us after STOP (buffer settled) to 300 us later.
-* Prints droop_mv (worst |droop| of A and C), droop_2ns_mv, droop_50ns_mv,
-* and armwait_mv (B minus A: what a long wait before START moves).
 vdd vdda 0 {vdd}
 iref vdda iref 10u
 xbias iref vbn vbp vbpc vdda 0 bias

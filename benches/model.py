@@ -15,8 +15,9 @@ sys.path.insert(0, HERE)
 ROOT = os.path.dirname(HERE)
 
 import modelfit  # noqa: E402
+import transfer  # noqa: E402
 from modelfit import FitError  # noqa: E402
-from transfer import (OTRIM_MID, RELTOL, T_CK, deck_chain, driver, env, run, stimulus,  # noqa: E402
+from transfer import (OTRIM_MID, T_CK, deck_chain, driver, env, run,  # noqa: E402
                       supplies)
 from waveform import MeasureError, crossings, duty_whole_periods, read_wrdata  # noqa: E402
 
@@ -25,7 +26,6 @@ OSC_DECK = os.path.join(HERE, "osc.sp")
 
 # TAC and buffer: vtac and vb held after each conversion (code, dt_ns)
 TAC_POINTS = [(0, 5.0), (0, 45.0), (31, 5.0), (31, 30.0), (16, 10.0), (16, 40.0)]
-TAC_STEP = 1e-9
 
 # The line pair as the chain sees it: three chain decks of two conversions
 # at vb levels from the TAC deck's fit, from 2 ns at gain code 0 up to
@@ -64,29 +64,8 @@ TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50n
 
 def deck_tac(header, netlist, vdd):
     """Bias, TAC and buffer with line A's input as the load, clock idle."""
-    conversions = [(c, d, (OTRIM_MID,)) for c, d in TAC_POINTS]
-    stim, marks, t_end = stimulus(conversions, vdd)
-    return f"""model: TAC and buffer, vtac and vb against code and interval
-.include {header}
-.include {netlist}
-.option klu reltol={RELTOL}
-{supplies(vdd)}xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-{stim}
-vck_s ck_s 0 {vdd}
-xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
-xbias iref vbn vbp vbpc vdda 0 bias
-xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda 0 tac
-xbuf vtac vb vbn vdda 0 buffer
-xla ck_a cka vb vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda 0 vcdl
-.tran {TAC_STEP:.4e} {t_end:.4e} 0 {TAC_STEP:.4e}
-.control
-set num_threads=1
-save v(vtac) v(vb)
-run
-wrdata tac_wave.txt v(vtac) v(vb)
-.endc
-.end
-""", conversions, marks
+    return transfer.deck_tac(header, netlist, vdd, TAC_POINTS, ("vtac", "vb"),
+                             "model: TAC and buffer, vtac and vb against code and interval")
 
 
 def read_tac(path, conversions, marks):

@@ -12,10 +12,6 @@ osc: dco period over its 16 codes, start-up, and a code change on every edge
 * Second oscillator (xdut2): a kit reset flop clocked by its own ckdco toggles
 * all four code bits after every rising edge (codes 0,15,0,15...), the way the
 * logic changes the code: its periods must alternate P(0), P(15) with no runt.
-* Prints span_ns, t_min_ns, mean_ns, start_ns, monotonic, p0_ns..p15_ns,
-* delta_ns, conv_us (2^14 mean periods), p_uw (dco supply over the sweep),
-* ck_idle_v, runt_high_ns,
-* tog_short_ns, tog_long_ns, and found (1 when every measure found its edges).
 vdd vdda 0 {vdd}
 vsup vsup 0 1.8
 iref vsup iref 10u

@@ -167,12 +167,15 @@ wrdata chain_wave.txt {saved}
 """, marks
 
 
-def deck_tac(header, netlist, vdd):
+def deck_tac(header, netlist, vdd, points=TAC_RUN, probes=("vb",),
+             title="transfer: TAC and buffer, vb against code and interval"):
     """Bias, TAC and buffer with line A's input as the buffer's load (its
-    clock idle): vb at each conversion of TAC_RUN, read after it settles."""
-    conversions = [(c, d, (OTRIM_MID,)) for c, d in TAC_RUN]
+    clock idle): the probes at each conversion of points, read after it
+    settles."""
+    conversions = [(c, d, (OTRIM_MID,)) for c, d in points]
     stim, marks, t_end = stimulus(conversions, vdd)
-    return f"""transfer: TAC and buffer, vb against code and interval
+    saved = " ".join(f"v({p})" for p in probes)
+    return f"""{title}
 .include {header}
 .include {netlist}
 .option klu reltol={RELTOL}
@@ -187,9 +190,9 @@ xla ck_a cka vb vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda 0 vcdl
 .tran {TAC_STEP:.4e} {t_end:.4e} 0 {TAC_STEP:.4e}
 .control
 set num_threads=1
-save v(vb)
+save {saved}
 run
-wrdata tac_wave.txt v(vb)
+wrdata tac_wave.txt {saved}
 .endc
 .end
 """, conversions, marks

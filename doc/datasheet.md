@@ -150,3 +150,25 @@ A new request rewrites the word with valid low and the old counts.
 | vref | | 0.2 | | V |
 | interval dt | 2 | | 50 | ns |
 | re-arm time before START | 200 | | | ns |
+
+## Power by block
+
+Measured by `benches/blocks/power_blocks.sp` (`make block BENCH=power_blocks
+CORNER=tt`, run on 2026-12-21 on the tree of commit 7795123), schematic
+throughout, at typical: each leaf block on its own ammeter from vdda, one
+25 ns conversion at gain code 13 and offset code 15, then the hold with
+CK_IN running through both lines and the oscillator running at code 8.
+Currents are averaged over 300-500 ns.
+
+| block | power (uW) |
+|---|---|
+| bias | 24.0 |
+| tac | 32.8 |
+| buffer | 72.7 |
+| line A | 166.2 |
+| line B | 166.3 |
+| combiner | 17.2 |
+| dco | 26.0 |
+| total | 505 |
+
+The sampler and the logic take the digital supply and are not included.
