@@ -24,8 +24,8 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - high
      - Each line compares vctrl with vref in a degenerated lvt pair, its tail
        from ``bias``, so K_DL goes as C·VDD/R; 5-bit gain trim of 2.24x.
-     - ``transfer`` rows at every corner (CI). K_DL per corner comes with
-       the model (stage 3).
+     - ``transfer`` rows at every corner (CI); ``model`` prints K_DL from
+       the clocked line runs: 24.9 / 22.6 / 24.4 ns/V at tt / ss_cold / ff_hot (CI).
    * - R2
      - tau/T(2 ns) 0.035-0.044 in the mismatch run and at ff_hot.
      - high
@@ -44,25 +44,30 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - high
      - Prediction from chain readings, MSB-first search, verification on the
        chain; the tester's own rule belongs to the model.
-     - ``tests/test_trimsearch.py``, ``tests/test_transfer_main.py``;
-       the model's tester case with a code in 0-5 is stage 3.
+     - ``tests/test_trimsearch.py``, ``tests/test_transfer_main.py``; the
+       model's tester case ``lowcode`` (a die whose best gain code is
+       4) ends within one code of it at every corner (CI).
    * - R5
      - A least-squares cubic left 0.6 % FS INL with D(0.7)/D(0.2) about 3.
      - medium
      - A fixed bias-referenced current and a VDD-following current in
        parallel with the V-to-I bound D(0.7 V)/D(vref) to 1.5.
-     - ``benches/blocks/vcdl_edges.sp`` at every corner; the fit's residual
-       is the model's (stage 3).
+     - ``benches/blocks/vcdl_edges.sp`` at every corner; ``model`` prints
+       the curvature ratio of the clocked line, 1.37 / 1.30 / 1.37 up to vb
+       0.63-0.64 V, the cubic's residual 0.058 / 0.047 / 0.071 % FS and ``inl``
+       0.064 / 0.060 / 0.077 % FS at tt / ss_cold / ff_hot (CI).
    * - R6
      - 65 ns read as 2.5 ns, a missing STOP railed vtac, STOP before START
        gave tau of 0; none flagged.
      - high
-     - One-shot edge detector and a time-out from START; flags in the logic
-       (stage 3). No voltage clamp: a device that goes from negligible
-       leakage to all of I_T between 0.70 and 0.75 V is not available.
+     - One-shot edge detector and a time-out from START; range flags in the
+       logic from the first edges after CK_IN is launched into the empty
+       lines. No voltage clamp: a device that goes from negligible leakage
+       to all of I_T between 0.70 and 0.75 V is not available.
      - ``events`` bench at every corner (CI): every event followed by a
-       clean conversion within 0.07 mV; the 0.75 V bound on a missing STOP
-       is not met (0.92 V at ss_cold).
+       clean conversion within 0.07 mV; the 0.75 V bound on a
+       missing STOP is not met (0.92 V at ss_cold). ``range_flags``
+       row on transistors and the logic bench's flag cases (CI).
    * - R7
      - An armed wait of 1 ms at 105 C moved C_H by up to 16 mV.
      - high
@@ -73,7 +78,9 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - high
      - Asynchronous resets only while the oscillator is stopped; N_Y's
        enable delayed by the synchroniser.
-     - ``make -C rtl test``; ``convert`` prints ndco = 64 (CI).
+     - ``make -C rtl test``; ``convert`` prints ndco = 64; the logic bench
+       runs two conversions with the oscillator stopped between them around
+       the model (``logic_bench``, CI).
    * - R9
      - A dynamic sampler's output decayed during a long clock-low phase at
        ff_hot.
@@ -85,13 +92,17 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - Hold slack of the sampler-to-synchroniser path unknown.
      - medium
      - The sampler is instantiated in the logic, so the flow times it.
-     - flow hold-slack rows (stage 3).
+     - flow hold-slack rows: 0.290 / 0.099 ns at the slow / fast corner, and
+       the sampler-to-synchroniser path 0.176 ns at the fast corner
+       (CI).
    * - R11
      - 2^14 samples took 330-400 us at ss_cold, past the droop budget.
      - medium
      - T_MIN >= 6 ns, mean near 15 ns; mean <= 18 ns bounded at 105 C only
        (T5).
-     - ``osc`` prints t_min_ns, mean_ns and conv_us (CI).
+     - ``osc`` prints t_min_ns, mean_ns and conv_us; the model's
+       conversions of 2^14 samples take 269 / 336 / 240 us (CI), and
+       ``sampling_conv_hot`` holds the 105 C one under 300 us.
    * - R12
      - Trim searches alone took 25-50 minutes of CI.
      - medium
@@ -107,7 +118,8 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - The tester's trim rule needed internal voltages.
      - medium
      - The tester sequence uses pins and counts only; it is the model's.
-     - model tester cases (stage 3).
+     - The tester sequence in ``model/tester.sv`` drives pins and reads
+       counts only; ``model`` at every corner (CI).
    * - S1
      - Line pair at equal control: sigma(D_A - D_B) = 2.8 ns; six of ten
        samples failed a mismatch row.
@@ -160,27 +172,32 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - Cause found: a starved stage's delay depends on the edge before it,
        so a clocked line is slower than a single edge. The line run is the
        clocked chain itself.
-     - ``gap_50ns`` row: 0.007 / 0.018 / -0.002 T (CI), missed at ss_cold;
-       transfer also prints gap_2ns; ``doc/failures.md``.
+     - ``model_agreement``: the model, fed by clocked line runs, reads
+       within 0.0056 / 0.0076 / 0.0059 T of the chain at five intervals (CI). The
+       transfer bench's own two-point prediction still misses its budget:
+       ``gap_50ns`` 0.0084 / 0.0188 / -0.0009 T (CI).
    * - T2
      - A two-point rule from code 0 asked for 1.5-1.9x the gain.
      - high
      - Binary search on 50 ns counts; the two-point rule only picks the
        start.
-     - model tester cases (stage 3).
+     - ``model`` prints pred_code and the searched code: 18 / 31 / 13 against 13 / 20 / 10
+       (CI); case ``lowcode``.
    * - T3
      - A 5 ns offset reading wrapped on a die with -1.2 ns of line offset.
      - high
      - The offset is read at 25 ns and gain code 0 (tau/T near 0.3); every
        line-run reading sits clear of both wraps for +-0.22 T.
      - ``tests/test_transfer_main.py`` (offsets at both ends, a die that
-       wraps at 5 ns); both mismatch rows.
+       wraps at 5 ns); both mismatch rows; the model's cases ``offset_pos``
+       and ``offset_neg`` (+-2.2 ns) at every corner (CI).
    * - T4
      - With the lines full of edges, 25 and 50 ns read under-range.
      - medium
      - CK_IN launched into empty lines at the hold; flags from the first
        edges.
-     - logic bench and events bench flag cases (stage 3).
+     - ``range_flags`` row (``benches/flags.sp``) at every corner and the
+       logic bench's flag cases (CI).
    * - T5
      - An 18 ns bound at every corner forced delta below 1 ns.
      - medium

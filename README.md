@@ -35,64 +35,72 @@ datasheet is `doc/datasheet.md`.
 
 ## Results
 
-Figures are from one run of `.ci/run` on a clean clone of commit 208bea2
-(2026-12-21, 8 cores shared with other work, empty HOME): `signoff run
-signoff/daprsa.toml` ended SIGNOFF FAIL, for two entries only: the row
-gap_50ns missed at ss_cold and was not listed yet (it is now), and the
-pending row for the stretch row sigma_25ns had nothing failing under it
-(removed). Every other failure was on the pending list, and the planted
-oscillator fault was caught. `signoff/buffer.toml` gave SIGNOFF PASS;
-`signoff/tac.toml` did not run there, because the loop stops at the first
-failing configuration; it was run on its own in the same clone afterwards
-and gave SIGNOFF PASS, with its planted layout fault caught by LVS. The run
-took 66 minutes, 432 CPU minutes (other simulations shared the machine for
-its first 25 minutes). Later commits change documents, comments and the
-pending list, and refactor transfer.py without changing a deck it writes.
-"Extracted" means that the TAC and the buffer are simulated from their
-extracted layouts (Magic, capacitance only) while the other blocks are
-schematic; "schematic" means schematic throughout. None comes from the
-real-number model, which is not built yet.
+Figures are from one run of `.ci/run` on a clean clone of commit 7795123
+(2026-12-21, 8 cores, empty HOME). It passed: `signoff run` gave SIGNOFF
+PASS on `signoff/buffer.toml` and `signoff/tac.toml` (the drawn blocks, DRC
+and LVS clean, the planted layout fault caught) and SIGNOFF OPEN on
+`signoff/daprsa.toml`, where 31 of 33 rows were met and the two that were
+not (gap_50ns and events_nostop_bound) are listed in `signoff/pending`; its
+three planted faults (two in circuits, one in the logic) were caught. The
+run took 87 minutes. "Extracted" means that the TAC and the buffer are
+simulated from their extracted layouts (Magic, capacitance only) while the
+other blocks are schematic. "Model" means the real-number model in
+`model/`, parameterised at each corner by the block runs of the same `model`
+bench. The logic rows come from Verilator, Icarus and the stock ORFS flow on
+sky130_fd_sc_hd.
 
-| row | limit | tt | ss_cold | ff_hot | source | state |
-|---|---|---|---|---|---|---|
-| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.855 (13 / 15) | 0.868 (20 / 17) | 0.842 (10 / 14) | extracted TAC, buffer | met |
-| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.172 | 0.286 | 0.118 | extracted TAC, buffer | met |
-| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.811-0.884 | | | extracted TAC, buffer | met in 10 of 10 |
-| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.141-0.186 | | | extracted TAC, buffer | met in 10 of 10 |
-| droop: hold droop over 300 us at 105 C | <= 5 mV | 0.93 | 0.84 | 1.10 | extracted TAC, buffer | met (stretch 1 mV missed at ff_hot) |
-| buffer_pm: phase margin, real load | >= 55 deg | 84.2 | 87.4 | 81.6 | extracted buffer | met |
-| osc_span: period span over 16 codes | >= 10 ns | 18.5 | 22.8 | 16.2 | schematic | met |
-| osc_startup: first full edge after en | <= 100 ns | 23.3 | 29.0 | 20.2 | schematic | met |
-| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns | <= 0.2 T | 0.151 | 0.062 | 0.062 | extracted TAC, buffer | met |
-| power of vdda during a conversion | <= 1.1 mW (tt) | 0.526 | (0.360) | (0.852) | extracted TAC, buffer | met |
-| inl, model_agreement, sigma_25ns, logic and flow rows | | | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.857 (13 / 15) | 0.869 (20 / 17) | 0.843 (10 / 14) | extracted TAC, buffer |
+| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.172 | 0.286 | 0.120 | extracted TAC, buffer |
+| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.800-0.884 |  |  | extracted TAC, buffer |
+| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.142-0.186 |  |  | extracted TAC, buffer |
+| droop: hold droop over 300 us at 105 C (mV) | <= 5 | 0.93 | 0.84 | 1.10 | extracted TAC, buffer |
+| buffer_pm: phase margin, real load (deg) | >= 55 | 84.2 | 87.4 | 81.6 | extracted buffer |
+| osc_span: period span over 16 codes (ns) | >= 10 | 18.5 | 22.8 | 16.2 | schematic |
+| osc_startup: first full edge after en (ns) | <= 100 | 23.3 | 29.0 | 20.2 | schematic |
+| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns (T) | <= 0.2 | 0.152 | 0.108 | 0.124 | extracted TAC, buffer |
+| power of vdda during a conversion (mW) | <= 1.1 (tt) | 0.527 | (0.361) | (0.854) | extracted TAC, buffer |
+| inl: after calibration, 17 intervals (% FS) | <= 0.5 | 0.06434 | 0.05966 | 0.0768 | model |
+| model_agreement: \|tau/T model - chain\|, 5 intervals (T) | <= 0.02 | 0.0056 | 0.0076 | 0.0059 | model against extracted chain |
+| sigma_25ns (stretch): sigma of N_Y/N_DCO, 2^14 samples (T) | <= 0.0045 | 0.004268 | 0.004244 | 0.004727 | model |
+| logic_bench: failures of the bench around the model | 0 | 0 |  |  | logic |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  | logic |
+| flow_violations: after routing | 0 | 0 |  |  | logic |
+| setup / hold slack, slow corner (ns) | >= 0 | 0.259 / 0.290 |  |  | logic |
+| setup / hold slack, fast corner (ns) | >= 0 | 0.821 / 0.099 |  |  | logic |
 
 The project's own rows in the same run:
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| trim_centred: gain code (and in 10 seeds) | 6-25 | 13 (12-14) | 20 | 10 | met |
-| gap_50ns: verified tau/T less the line run's prediction | +-0.01 T | 0.007 | 0.018 | -0.002 | missed at ss_cold |
-| osc_mean_hot: mean period at 105 C | <= 18 ns | | | 14.6 | met (17.6 ns at ss, 1.62 V, 105 C in `doc/crossings.md`) |
-| osc_t_min, osc_monotonic | >= 6 ns, 1 | 6.90, 1 | 8.79, 1 | 6.29, 1 | met |
-| osc_kick: cktau's duty with the oscillator on less before | +-0.002 T | -0.0007 | -0.0006 | -0.0005 | met |
-| events_recover: vb after each error event | <= 1 mV | 0.064 | 0.056 | 0.062 | met |
-| events_nostop_bound: vtac on a missing STOP, code 12 | <= 0.75 V | 0.78 | 0.92 | 0.72 | missed at tt and ss_cold |
-| sampler_hold: Q with its clock low for 1 us | <= 0.1 V | 0.002 | 0.001 | 0.003 | met |
-| ktac (signoff/tac.toml): K_TAC at code 16 | 4.2-9.9 mV/ns | 6.36 | 4.81 | 7.46 | met, drawn TAC passes DRC and LVS |
-| pm (signoff/buffer.toml): buffer alone | >= 55 deg | 84.3 | 87.5 | 81.7 | met, drawn buffer passes DRC and LVS |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| trim_centred: gain code (10 seeds at tt) | 6-25 | 13 (11-13) | 20 | 10 |
+| gap_50ns: verified tau/T less the line run's prediction (T) | +-0.01 | 0.0084 | 0.0188 | -0.0009 |
+| osc_mean_hot: mean period at 105 C (ns) | <= 18 |  |  | 14.6 |
+| osc_t_min: shortest period (ns) | >= 6 | 6.90 | 8.79 | 6.29 |
+| osc_kick: cktau's duty, oscillator on less before (T) | +-0.002 | -0.0007 | -0.0004 | -0.0005 |
+| events_recover: vb after each error event (mV) | <= 1 | 0.0642 | 0.056 | 0.062 |
+| events_nostop_bound: vtac on a missing STOP, code 12 (V) | <= 0.75 | 0.78 | 0.922 | 0.724 |
+| sampler_hold: Q with its clock low for 1 us (V) | <= 0.1 | 0.00243 | 0.00117 | 0.00294 |
+| range_flags: flags on transistors | 1 | 1 | 1 | 1 |
+| sampling_conv_hot: 2^14 samples at 105 C (us) | <= 300 |  |  | 239.5 |
 
-The conversions behind `convert` (trim code 0, offset code 16, 25 ns)
-gave N_Y/N_DCO = 10/64, 22/64, 17/64 against tau/T = 0.308, 0.282, 0.327
-from cktau's duty (tt, ss_cold, ff_hot); 64 samples have a standard
-deviation of about 0.057, so the tt figure lies 2.6 of them from tau/T.
-A transfer run took 1390-1524 CPU seconds, 2143 in the one seed that needed a second verification round. The oscillator's mean period is
-16.4 / 20.5 / 14.6 ns, so 2^14 samples take 269 / 336 / 240 us. Other
-figures: the line pair's sigma(D_A - D_B) is 0.38 ns over 10 seeds at
-equal control (`make pair`); the edge numerics' convergence is in
+The model's tester, from pins and counts only, trims each corner to gain /
+offset codes 13 / 15, 20 / 16 and 10 / 14 (tt, ss_cold, ff_hot), within one
+offset code of the transistor search, and its three die cases (a best gain code of 4, and line offsets of
++2.2 and -2.2 ns) trim into 0.80-0.90 at every corner. A conversion of 2^14
+samples takes 269 / 336 / 240 us. The stretch rows are printed and gate
+nothing: sigma_25ns is missed at ff_hot (0.0047 T, the Bernoulli limit being
+0.0039 T) and droop_1mv at ff_hot (1.10 mV). The logic bench keeps two
+listed misses (55 and 60 ns expected over-range where tau stays below T).
+A transfer run took 1419-1535 CPU seconds, a model run 3666-3966. Other
+figures: the line pair's sigma(D_A - D_B) is 0.38 ns over 10 seeds at equal
+control (`make pair`); the edge numerics' convergence is in
 `doc/convergence.md`, the corner crossings in `doc/crossings.md`, each
-design failure in `doc/failures.md` and every review finding in
-`doc/design_review.rst`.
+design failure in `doc/failures.md`, each recorded attempt at an unmet row
+in `doc/attempts/`, and every review finding in `doc/design_review.rst`.
+Commits after 7795123 add tests, documents and plots, and share the TAC deck
+between two benches without changing the deck they write.
 
 ## Use
 

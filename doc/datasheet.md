@@ -29,7 +29,7 @@ waits for STOP, launches CK_IN into both empty lines 8 cycles after STOP was
 seen, waits 20 cycles for the hold to settle, and runs the oscillator until
 `nsamp` samples are counted. It then stops the oscillator, hands the counts
 over and resets the counters. A conversion of 2^14 samples takes 240 to
-330 us, depending on the corner.
+336 us, depending on the corner (model, CI run below).
 
 The host reads the result word from `result_a` or `result_b`, as
 `result_sel` points, captured on one edge of its own clock. Two copies are
@@ -42,8 +42,9 @@ active non-synchronised time-to-digital converter", Electronics Letters,
     x  = N_Y / N_DCO
     dt = c0 + c1·x + c2·x² + c3·x³   (ns)
 
-For example, at typical with the coefficients of the model run below, a
-count of N_Y = 8192 in N_DCO = 16384 (x = 0.5) gives dt of about 26 ns.
+For example, at typical with the model's coefficients from the CI run below
+(c0 = -13.63, c1 = 94.49, c2 = -26.71, c3 = 3.857 ns), a count of
+N_Y = 8192 in N_DCO = 16384 (x = 0.5) gives dt = 27.4 ns.
 
 The flags are decided once, when CK_IN enters the empty lines: the logic
 counts line B's rising edges before line A's first one. One edge means
@@ -172,3 +173,86 @@ Currents are averaged over 300-500 ns.
 | total | 505 |
 
 The sampler and the logic take the digital supply and are not included.
+
+## Specification rows
+
+Every figure below comes from one run of `.ci/run` on a clean clone of
+commit 7795123 (2026-12-21): `signoff run signoff/daprsa.toml` and the
+configurations of the drawn TAC and buffer. The source column says whether a
+figure is the schematic's, the extracted layout's (TAC and buffer drawn, the
+rest schematic), the model's, or the logic's. The 2 ns and 50 ns points are
+read on the whole chain at the converged setting of `doc/convergence.md`.
+
+| row | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.857 (13 / 15) | 0.869 (20 / 17) | 0.843 (10 / 14) | extracted TAC, buffer |
+| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.172 | 0.286 | 0.120 | extracted TAC, buffer |
+| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.800-0.884 |  |  | extracted TAC, buffer |
+| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.142-0.186 |  |  | extracted TAC, buffer |
+| droop: hold droop over 300 us at 105 C (mV) | <= 5 | 0.93 | 0.84 | 1.10 | extracted TAC, buffer |
+| buffer_pm: phase margin, real load (deg) | >= 55 | 84.2 | 87.4 | 81.6 | extracted buffer |
+| osc_span: period span over 16 codes (ns) | >= 10 | 18.5 | 22.8 | 16.2 | schematic |
+| osc_startup: first full edge after en (ns) | <= 100 | 23.3 | 29.0 | 20.2 | schematic |
+| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns (T) | <= 0.2 | 0.152 | 0.108 | 0.124 | extracted TAC, buffer |
+| power of vdda during a conversion (mW) | <= 1.1 (tt) | 0.527 | (0.361) | (0.854) | extracted TAC, buffer |
+| inl: after calibration, 17 intervals (% FS) | <= 0.5 | 0.06434 | 0.05966 | 0.0768 | model |
+| model_agreement: \|tau/T model - chain\|, 5 intervals (T) | <= 0.02 | 0.0056 | 0.0076 | 0.0059 | model against extracted chain |
+| sigma_25ns (stretch): sigma of N_Y/N_DCO, 2^14 samples (T) | <= 0.0045 | 0.004268 | 0.004244 | 0.004727 | model |
+| logic_bench: failures of the bench around the model | 0 | 0 |  |  | logic |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  | logic |
+| flow_violations: after routing | 0 | 0 |  |  | logic |
+| setup / hold slack, slow corner (ns) | >= 0 | 0.259 / 0.290 |  |  | logic |
+| setup / hold slack, fast corner (ns) | >= 0 | 0.821 / 0.099 |  |  | logic |
+
+The model's figures at each corner, from the same run:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain / offset code found by the tester | 13 / 15 | 20 / 16 | 10 / 14 |
+| tau/T at 2 ns, expected count | 0.174 | 0.281 | 0.118 |
+| calibration residual at the nine points (% FS) | 0.058 | 0.047 | 0.071 |
+| line gain K_DL (ns/V) | 24.9 | 22.6 | 24.4 |
+| curvature D(vb) / D(vref), vb at the top of the line runs | 1.37 (0.64 V) | 1.30 (0.63 V) | 1.37 (0.64 V) |
+| conversion time of 2^14 samples (us) | 269 | 336 | 240 |
+| sigma at 25 ns, 2^14 samples, against the Bernoulli limit (T) | 0.0043 / 0.0039 | 0.0042 / 0.0039 | 0.0047 / 0.0039 |
+| die cases (best code 4, offsets of +2.2 and -2.2 ns) | pass | pass | pass |
+
+The oscillator's period jitter in the model is an estimate from `.noise`
+of its unit current (0.026-0.034 ns rms a period), because ngspice's devices
+are silent in transient. The model's TAC takes I_T as affine in the code;
+the trim DAC's binary groups sit up to 3.4 mV off that at ss_cold, which
+the model does not carry.
+
+## Curves
+
+Made by `make plots` (`scripts/plots.py`) from the same CI run's bench
+folders.
+
+Transfer before and after calibration (model, every corner):
+
+![transfer](plot_transfer.png)
+
+INL after calibration (model, every corner; the dashed lines are the
+0.5 % FS limit):
+
+![INL](plot_inl.png)
+
+Sigma of N_Y/N_DCO at 25 ns against N_DCO (model, 64 conversions a point;
+the lines are the Bernoulli limit sqrt(P1·P0/N_DCO), the dashed line the
+0.0045 T stretch row):
+
+![sigma](plot_sigma.png)
+
+Oscillator period by code (schematic, the model bench's `osc` runs):
+
+![oscillator](plot_osc.png)
+
+Buffer loop gain at 0.45 V with its real load (extracted buffer):
+
+![buffer loop gain](plot_buffer_loop.png)
+
+The drawn TAC and buffer (`make layout`, rendered by `layout/png.py`):
+
+![TAC layout](layout_tac.png)
+
+![buffer layout](layout_buffer.png)
