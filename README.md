@@ -33,6 +33,13 @@ datasheet is `doc/datasheet.md`.
               └──────────────┘        └───────────────────────────────────────────────┘
 ```
 
+The digital top `daprsa_digital` (`rtl/`) holds that logic together with the
+host registers (both trims, the calibration coefficients) and the control on
+CK_IN. The control arms the TAC, gates CK_IN off through the charge and
+launches it into both empty lines (`ck_in_a`, `ck_in_b`), takes the range
+flags from the first edges of `cka` and `ckb`, runs the oscillator for
+`nsamp` samples and hands the counts over to the host.
+
 ## Results
 
 Figures are from one run of `.ci/run` on a clean clone of commit 7795123
