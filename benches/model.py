@@ -161,6 +161,8 @@ iref vdda iref dc 10u ac 1
 xbias iref vbn vbp vbpc vdda 0 bias
 xrg vbn gn 0 sky130_fd_pr__res_high_po w=0.35 l=100
 xcg gn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* the drain held at 0.5 V, about x's level mid-ramp; a 1 Ohm
+* transimpedance turns the unit's drain current noise into v(out)
 vdr dr 0 0.5
 vsense dr dn 0
 xmn dn gn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

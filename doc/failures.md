@@ -238,11 +238,38 @@ from schematic runs (`signoff sim`) at the corner named.
   one interpolation function a table.
 - **The model's hold deck read the re-arm.** Its second conversion armed at
   the very instant the first hold was read, so a 2 ns hold at 25 C seemed to
-  droop 34 mV in 100 us. Fix: the next arm waits 1 us past the read.
+  droop 34 mV in 100 us (the model bench's block runs at tt, a development
+  run of this change). Fix: the next arm waits 1 us past the read.
 - **Line points past the line's reach.** The first line decks went to vb
   0.70 V at gain code 31 and 50 ns, where line A drops two clock pulses in
-  the read at tt. Fix: the line decks' levels come from the TAC deck's fit
+  the read at tt (the same development run). The reader also asked for a
+  line A edge after the last line B edge of the window, past the end of the
+  simulation; it now pairs the edges up to one period before the end. Fix: the line decks' levels come from the TAC deck's fit
   and stop at 0.64 V, above the 0.58 V that the trimmed gain reaches.
+- **The TAC's binary groups do not add up exactly.** At ss_cold the
+  bilinear fit of vtac against code and interval was 3.4 mV off at gain code
+  16 and 10 ns, past the 2 mV that the transfer bench allows, so the model
+  bench stopped (model bench at ss_cold, development run). The fit allows
+  5 mV and prints its residual (3.37 mV at ss_cold in the CI run of
+  7795123); the model takes I_T as affine in the code and leaves that error
+  out.
+- **A zero delay stopped the model.** With the transistor-fitted parameters
+  at tt, a remainder of the TAC's ramp under the 1 fs time precision rounded
+  to `#0`, which a Verilator build with `--no-sched-zero-delay` refuses (the
+  model bench at tt, development run). Fix: the ramp, the tester's waits and
+  the combiner's offset skip any delay under 1 fs.
+- **The low-code die case could not be set up.** The case looked for the
+  TAC gain that puts the best gain code at exactly 2 by bisection. With the
+  tt line curve the best code is not monotonic in that gain once the offset
+  search clamps at code 0, and the bisection ended at a gain whose best code
+  was 7 (same run). Fix: the gain is stepped up by 0.02 from 1 until the best
+  code falls in 1-4 (4 at every corner in the CI run).
+- **The power deck read `{vdd}` inside `.control`,** where the supply value
+  is not filled in (`make block BENCH=power_blocks`, first run). Fix: the
+  deck reads v(vdda) instead.
+- **The oscillator noise deck had no AC input.** `.noise` needs an AC value
+  on its input source, and ngspice then had no noise2 plot. Fix: `ac 1` on
+  iref.
 - **The TAC's fitted pedestal is 16 ns, not the 10 ns of its RC.** The fit
   takes in the whole hold sequence after STOP (steering, then the switches),
   so the model uses the fitted figure. The tester keeps a nominal 8 ns only
@@ -254,8 +281,9 @@ from schematic runs (`signoff sim`) at the corner named.
   starts at X for 1 ns, then falls.
 - **An early launch misjudged the range flags.** Launching CK_IN into the
   lines right after STOP was seen sent the first edge into line A while vb
-  still settled (30-40 mV low), enough to flip the flags near their
-  boundaries. Fix: the launch waits 8 CK_IN cycles.
+  still settled (30-40 mV low, in the logic bench with a stand-in model),
+  enough to flip the flags near their boundaries. Fix: the launch waits 8
+  CK_IN cycles.
 - **OpenROAD and `dont_touch` on the sampler.** `dont_touch = "true"` stopped
   `link_design` ("stoi"), and `dont_touch = 1` stopped clock tree synthesis
   (ODB-0370, it could not connect the sampler's clock). Fix: a synthesis hook
@@ -271,9 +299,9 @@ from schematic runs (`signoff sim`) at the corner named.
 - **OpenSTA crashed counting fanout violations.** `max_fanout_violation_count`
   segfaults; `report_check_types -max_fanout -violators` is used instead.
 - **The gated line clocks were unconstrained endpoints.** ck_in_a and ck_in_b
-  carried generated clocks and no bound, four violations in all. Fix: their
-  insertion delay from ck_in is bounded at 3 ns (1.83 and 1.87 ns at the slow
-  corner).
+  carried generated clocks and no bound, four violations in all (flow bench,
+  development run). Fix: their insertion delay from ck_in is bounded at 3 ns
+  (1.83 and 1.87 ns at the slow corner in the next run).
 - **The events deck's flag count used `!=`,** which ngspice's control
   language does not have (it read a vector named `!`). Fix: `ne`.
 - **Flags in the events deck launched too early.** The first try launched
@@ -281,5 +309,20 @@ from schematic runs (`signoff sim`) at the corner named.
   charge without STOP only at +221 ns, so the first edges saw vb still
   settling, and a missing STOP read valid (tau 7.4 ns). The extra clocked
   lines also moved the events deck's recovery figure at ss_cold from 0.06
-  to 1.44 mV. Fix: the flags have their own deck (`benches/flags.sp`),
-  which launches at +297 ns, and the events deck is as it was.
+  to 1.44 mV (events bench at the three corners, development runs). Fix: the
+  flags have their own deck (`benches/flags.sp`), which launches at +297 ns,
+  and the events deck is as it was.
+- **The flag deck asked for exactly two edges on a missing STOP.** At tt the
+  time-out leaves vtac at 0.78 V, tau passes 2T and three line B edges come
+  first (flags bench at tt, development run). Two or more mean over-range, so
+  the deck now asks for at least two.
+- **The first model-moving fault crashed its bench instead of moving a
+  figure.** The oscillator's unit nfet at l=4 stretched the periods past the
+  osc deck's measurement windows, so the bench stopped on a failed measure
+  (sampling bench at ff_hot on a patched copy). Fix: the planted slip is the
+  oversized fixed capacitors on x, which moved the conversion time to
+  322.9 us against 239.5 us (same bench and copy).
+- **A comment pass broke the fault patches.** The oscillator's patches
+  carried comment lines as context, which the pass on cells/ changed, and
+  one no longer applied. Fix: both patches were made again against the new
+  file and checked with `patch --dry-run`.
