@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""convergence: one pair of chain readings at the edge setting and at each of its 2x tightenings."""
+"""convergence: chain readings at 2 and 50 ns at the edge setting and at each of its 2x tightenings."""
 
 import os
 import resource
@@ -10,76 +10,74 @@ from concurrent.futures import ThreadPoolExecutor
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
-import transfer  # noqa: E402
+import chain  # noqa: E402
+from chain import Request  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
-GAIN, OTRIM = 12, 16
-CYCLES = [(GAIN, 2.0, (OTRIM,)), (GAIN, 50.0, (OTRIM,))]
+GAIN = 12
+REQUESTS = {"2ns": Request(GAIN, 2.0), "50ns": Request(GAIN, 50.0)}
 BUDGET = 0.002      # T, the largest move a 2x tightening may make
-LINE_RUN_BUDGET = 0.007   # T, a third of a gain code at 50 ns
 
-BASE = (transfer.MAX_STEP, transfer.RELTOL, transfer.TRTOL)
+# The step halved is 25 ps, the setting the benches used before this one.
+BASE = (chain.MAX_STEP, chain.RELTOL, chain.TRTOL)
 SETTINGS = {
     "base": BASE,
     "step": (BASE[0] / 2, BASE[1], BASE[2]),
     "reltol": (BASE[0], BASE[1] / 2, BASE[2]),
     "trtol": (BASE[0], BASE[1], BASE[2] / 2),
-    # the line run's setting, whose 2x tightening is the base
-    "line_run": (transfer.LINE_RUN_STEP, BASE[1], BASE[2]),
-    # the first cut's setting, for comparison
-    "first_cut": (0.1e-9, 3e-3, 7),
 }
 
 
+def decks(header, netlist, vdd):
+    """{(setting, interval): deck text}, one conversion a deck."""
+    out = {}
+    for name, (step, reltol, trtol) in SETTINGS.items():
+        for label, request in REQUESTS.items():
+            out[name, label] = chain.deck(header, netlist, vdd, request, step=step,
+                                          reltol=reltol, trtol=trtol,
+                                          title=f"convergence: {name}, {label}")
+    return out
+
+
 def main():
-    header = transfer.env("SIGNOFF_HEADER")
-    netlist = transfer.env("SIGNOFF_NETLIST")
-    work = transfer.env("SIGNOFF_DIR")
-    vdd = float(transfer.env("SIGNOFF_VDD"))
+    header = chain.env("SIGNOFF_HEADER")
+    netlist = chain.env("SIGNOFF_NETLIST")
+    work = chain.env("SIGNOFF_DIR")
+    vdd = float(chain.env("SIGNOFF_VDD"))
+    texts = decks(header, netlist, vdd)
 
-    # decks are built one after the other (deck_chain is swapped per run),
-    # then simulated side by side
-    decks = {}
-    for name, setting in SETTINGS.items():
-        step, reltol, trtol = setting
-        decks[name] = transfer.deck_chain(header, netlist, vdd, CYCLES,
-                                          step=step, reltol=reltol, trtol=trtol)
-
-    def simulate(name):
+    def simulate(key):
+        folder = os.path.join(work, f"{key[0]}_{key[1]}")
         start = time.time()
-        deck, marks = decks[name]
-        transfer.run(deck, os.path.join(work, name), name)
-        return name, marks, time.time() - start
+        chain.run(texts[key], folder, f"{key[0]}_{key[1]}")
+        wall = time.time() - start
+        reading, = chain.read(os.path.join(folder, "chain_wave.txt"), REQUESTS[key[1]], vdd)
+        if not reading.clean:
+            raise SystemExit(f"convergence: {key[0]}: no clean reading at {key[1]} "
+                             f"({reading.taut}, {reading.missing} missing edges)")
+        return key, reading.taut, wall
 
-    with ThreadPoolExecutor(len(SETTINGS)) as pool:
-        done = list(pool.map(simulate, SETTINGS))
+    with ThreadPoolExecutor(len(texts)) as pool:
+        done = list(pool.map(simulate, texts))
+    taut = {key: value for key, value, _ in done}
+    wall = {name: sum(w for (n, _), _, w in done if n == name) for name in SETTINGS}
 
-    results = {}
-    for name, marks, wall in done:
-        readings = transfer.read_chain(os.path.join(work, name), CYCLES, marks, vdd)
-        for r in readings:
-            if not r.clean:
-                raise SystemExit(f"convergence: {name}: no clean reading at {r.dt} ns ({r.taut})")
-        results[name] = readings
-        step, reltol, trtol = SETTINGS[name]
+    for name, (step, reltol, trtol) in SETTINGS.items():
         print(f"step_ps_{name} = {step * 1e12:.1f}")
         print(f"reltol_{name} = {reltol:g}")
         print(f"trtol_{name} = {trtol:g}")
-        print(f"taut_2ns_{name} = {readings[0].taut:.5f}")
-        print(f"taut_50ns_{name} = {readings[1].taut:.5f}")
-        print(f"wall_{name}_s = {wall:.0f}")
+        for label in REQUESTS:
+            print(f"taut_{label}_{name} = {taut[name, label]:.5f}")
+        print(f"wall_{name}_s = {wall[name]:.0f}")
 
     worst = 0.0
     for name in ("step", "reltol", "trtol"):
-        for k, label in ((0, "2ns"), (1, "50ns")):
-            move = abs(results[name][k].taut - results["base"][k].taut)
+        for label in REQUESTS:
+            move = abs(taut[name, label] - taut["base", label])
             worst = max(worst, move)
             print(f"move_{name}_{label} = {move:.5f}")
     print(f"worst_move = {worst:.5f}")
-    for k, label in ((0, "2ns"), (1, "50ns")):
-        print(f"move_line_run_{label} = {abs(results['line_run'][k].taut - results['base'][k].taut):.5f}")
     print(f"budget = {BUDGET}")
-    print(f"line_run_budget = {LINE_RUN_BUDGET}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
 

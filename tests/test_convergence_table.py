@@ -10,9 +10,8 @@ def output(moves):
     """A signoff sim line as `make convergence` tees it."""
     base2, base50 = 0.1200, 0.8500
     figures = {"worst_move": max(abs(m) for m in moves.values()), "budget": 0.002}
-    for name, (step, rel, tr) in {"base": (25, 5e-4, 1), "step": (12.5, 5e-4, 1),
-                                  "reltol": (25, 2.5e-4, 1), "trtol": (25, 5e-4, 0.5),
-                                  "line_run": (50, 5e-4, 1), "first_cut": (100, 3e-3, 7)}.items():
+    for name, (step, rel, tr) in {"base": (50, 5e-4, 1), "step": (25, 5e-4, 1),
+                                  "reltol": (50, 2.5e-4, 1), "trtol": (50, 5e-4, 0.5)}.items():
         figures[f"taut_2ns_{name}"] = base2 + moves.get(name, 0.0)
         figures[f"taut_50ns_{name}"] = base50
         figures[f"step_ps_{name}"], figures[f"reltol_{name}"] = step, rel
@@ -28,10 +27,12 @@ def table(tmp_path, text):
 
 
 def test_converged_setting(tmp_path):
-    p = table(tmp_path, output({"step": 0.0011, "reltol": -0.0004, "first_cut": 0.015}))
+    p = table(tmp_path, output({"step": 0.0011, "reltol": -0.0004}))
     assert p.returncode == 0
     assert "0.0011 T, within" in p.stdout
-    assert "| largest step / 2 | 12.5 | 0.0005 | 1 | 0.1211 | +0.0011 |" in p.stdout
+    assert ("| largest step / 2 (the former setting) | 25.0 | 0.0005 | 1 | 0.1211 | +0.0011 |"
+            in p.stdout)
+    assert "| reltol / 2 | 50.0 | 0.00025 | 1 | 0.1196 | -0.0004 |" in p.stdout
 
 
 def test_setting_outside_the_budget(tmp_path):
