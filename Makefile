@@ -3,7 +3,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl model convert unit rtl-test signoff test clean crossings plots
+.PHONY: setup rtl model convert unit rtl-test signoff test clean crossings plots inl-chain
 
 setup:
 	bash scripts/setup.sh
@@ -19,6 +19,14 @@ convert: rtl layout
 	mkdir -p build
 	signoff sim signoff/daprsa.toml convert --corner tt | tee build/convert_tt.txt
 	@$(PYTHON) scripts/show_convert.py build/convert_tt.txt
+
+# the same conversion with 256 samples at typical, outside CI (doc/convert_long.md)
+.PHONY: convert-long
+convert-long: rtl layout
+	mkdir -p build
+	signoff sim benches/convert_long.toml convert_long --corner tt --at nsamp=256 \
+	  --out build/convert_long | tee build/convert_long.txt
+	@$(PYTHON) scripts/show_convert.py build/convert_long.txt "convert_long tt nsamp=256.0"
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
@@ -58,7 +66,7 @@ layout:
 convergence: setup
 	mkdir -p build
 	signoff sim benches/convergence.toml convergence --corner tt --out build/convergence | tee build/convergence.txt
-	$(PYTHON) scripts/convergence_table.py build/convergence/spec/convergence/tt/command.log $$(git rev-parse --short HEAD) > build/convergence.md
+	$(PYTHON) scripts/convergence_table.py build/convergence/spec/convergence/tt/command.log "commit $$(git rev-parse --short HEAD)" > build/convergence.md
 	mv build/convergence.md doc/convergence.md
 
 # corner crossings of each block's shortest bench, outside CI: the figures
@@ -75,6 +83,13 @@ crossings: setup
 	  tail -n 3 build/crossings/$$b.log; \
 	done
 	$(PYTHON) scripts/crossings.py
+
+# the model bench with the chain read at the 17 INL intervals, outside CI
+# at tt and ff_hot (CI reads them at ss_cold): make inl-chain CORNER=tt
+inl-chain: rtl layout model
+	mkdir -p build
+	DAPRSA_INL_CHAIN=1 signoff sim signoff/daprsa.toml model --corner $(CORNER) \
+	  --out build/inl_chain_$(CORNER) | tee build/inl_chain_$(CORNER).txt
 
 # the line pair at equal control over 10 fixed mismatch seeds (pair_sigma)
 pair: setup

@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -14,25 +15,37 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 ROOT = os.path.dirname(HERE)
 
+import chain  # noqa: E402
 import modelfit  # noqa: E402
 import transfer  # noqa: E402
+from chain import OTRIM_MID, T_CK, Request, driver, env, run, supplies  # noqa: E402
 from modelfit import FitError  # noqa: E402
-from transfer import (OTRIM_MID, T_CK, deck_chain, driver, env, run,  # noqa: E402
-                      supplies)
-from waveform import MeasureError, crossings, duty_whole_periods, read_wrdata  # noqa: E402
+from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 
 TESTER = os.path.join(ROOT, "build", "model", "Vtester")
 OSC_DECK = os.path.join(HERE, "osc.sp")
 
-# TAC and buffer: vtac and vb held after each conversion (code, dt_ns)
+# TAC and buffer: vtac and vb held after each conversion (code, dt_ns); the
+# table then takes nine intervals at every other code within the tester's
+# +-4 code walk from the first trim, the model being straight in code
+# between them
 TAC_POINTS = [(0, 5.0), (0, 45.0), (31, 5.0), (31, 30.0), (16, 10.0), (16, 40.0)]
+TABLE_DT = tuple(2.0 + 6.0 * k for k in range(9))
+TABLE_CODES = (-4, -2, 0, 2, 4)
 
-# The line pair as the chain sees it: three chain decks of two conversions
-# at vb levels from the TAC deck's fit, from 2 ns at gain code 0 up to
-# VB_TOP (at typical the line starts to drop clock pulses near 0.7 V, past
-# the 0.58 V that the trimmed gain reaches at 50 ns). The offset trim is
-# read at codes 0 and 31 on a 25 ns conversion at gain code 0.
-OTRIM_READS = (OTRIM_MID, 0, 31)
+# Calibration: each of the nine points the mean of CAL_K conversions of
+# 2^14. Over ten seeds at the typical file the worst INL was 0.39 / 0.27 /
+# 0.18 % FS at K = 8 / 16 / 32; 16 leaves half the limit for the corners and
+# the TAC's curvature, at 42 ms of test time a die.
+CAL_K = 16
+
+# The line pair as the chain sees it: one chain conversion for each of nine
+# vb levels from 2 ns at gain code 0 up to VB_TOP (at typical line A starts
+# to drop clock pulses near 0.7 V, past the 0.58 V that the trimmed gain
+# reaches at 50 ns). The offset trim's ends are read on the 25 ns
+# conversion at gain code 0, each in a conversion of its own.
+LINE_LEVELS = 9
+OTRIM_ENDS = (0, 31)
 VB_TOP = 0.64
 LINE_PROBES = ("cktau", "vb", "cka", "ckb", "ck_b")
 
@@ -48,8 +61,21 @@ NOISE_FMAX = 1 / (2 * 6e-9)
 TAC_TIMEOUT_NS = 86.0
 TAC_C_H_PF = 1.8
 
+# Agreement with the chain at the tester's codes, at five intervals, and
+# at the corner where the model's INL has the least margin at the 17 INL
+# intervals, which also give the chain's own INL. The 26 ns conversion
+# reads once more with the oscillator running and the sampler clocked.
 AGREE_DT = (2.0, 14.0, 26.0, 38.0, 50.0)
-AGREE_DECKS = [(2.0, 50.0), (14.0, 38.0), (26.0,)]
+INL_DT = tuple(2.0 + 3.0 * k for k in range(17))
+CAL_DT = INL_DT[::2]
+INL_CHAIN_CORNER = "ss_cold"
+OSC_DT, OSC_CODE = 26.0, 8
+FULL_SCALE_NS = 48.0
+TESTER_SEEDS = tuple(range(1, 11))
+
+# Chain conversions side by side: the INL corner's 28 are the longest run
+# of CI, so they go six at a time.
+CHAIN_JOBS = 6
 
 TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50ns_expected",
                   "taut_2ns_expected", "cal_c0_ns", "cal_c1_ns", "cal_c2_ns", "cal_c3_ns",
@@ -58,15 +84,11 @@ TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50n
                   "case_lowcode_best", "case_lowcode_ok", "case_offset_pos_otrim",
                   "case_offset_pos_ok", "case_offset_neg_otrim", "case_offset_neg_ok",
                   "cases_ok")
+INL_FIGURES = ("trim_code", "otrim_code", "inl_pct", "inl_signed_worst_pct", "inl_between_pct",
+               "cal_k", "test_ms")
 
 
 # ---------------------------------------------------------------- decks ---
-
-def deck_tac(header, netlist, vdd):
-    """Bias, TAC and buffer with line A's input as the load, clock idle."""
-    return transfer.deck_tac(header, netlist, vdd, TAC_POINTS, ("vtac", "vb"),
-                             "model: TAC and buffer, vtac and vb against code and interval")
-
 
 def read_tac(path, conversions, marks):
     t, (vtac, vb) = read_wrdata(path, 2)
@@ -201,44 +223,47 @@ def vtac_at(tac, code, dt):
     return tac["tac_v0_v"] + tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + code) * (dt + tac["tac_t_ped_ns"])
 
 
-def line_decks(tac):
-    """Conversions of the three line decks: 2 ns and 25 ns at gain code 0
-    (the latter also reads the offset trim's ends), then four steps at gain
-    code 31 from there up to VB_TOP."""
-    mid = vtac_at(tac, 0, 25.0)
+def line_requests(tac):
+    """One chain conversion for each vb level, evenly spaced from 2 ns at
+    gain code 0 up to VB_TOP: at gain code 0 where it reaches the level
+    within 2-50 ns, else at 31. The level nearest 25 ns at gain code 0 is
+    taken there, and again at each end of the offset trim."""
+    low = vtac_at(tac, 0, 2.0)
     top = min(VB_TOP, vtac_at(tac, 31, 50.0))
-    gain = tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + 31)
-    points = []
-    for v in np.linspace(mid, top, 5)[1:]:
-        dt = round(min(max((float(v) - vtac_at(tac, 31, 0.0)) / gain, 2.0), 50.0), 1)
-        points.append((31, dt, (OTRIM_MID,)))
-    return [[(0, 2.0, (OTRIM_MID,)), points[1]],
-            [(0, 25.0, OTRIM_READS), points[3]],
-            [points[0], points[2]]]
+    if not top > low + 0.1:
+        raise FitError(f"the TAC spans only {low:.3f}-{top:.3f} V")
+    levels = list(np.linspace(low, top, LINE_LEVELS))
+    anchor = int(np.argmin([abs(v - vtac_at(tac, 0, 25.0)) for v in levels]))
+    requests = []
+    for i, v in enumerate(levels):
+        if i == anchor:
+            requests += [Request(0, 25.0, (o,)) for o in (OTRIM_MID,) + OTRIM_ENDS]
+            continue
+        for code in (0, 31):
+            dt = (float(v) - vtac_at(tac, code, 0.0)) / (tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + code))
+            dt = round(dt, 1)
+            if 2.0 <= dt <= 50.0 or code == 31:
+                requests.append(Request(code, round(min(max(dt, 2.0), 50.0), 1)))
+                break
+    return requests
 
 
-def read_line(workdir, conversions, marks, vdd):
-    """(vb, D_A - D_B mod T, duty, otrim) for every read of one line deck,
-    and line B's delay from the first clock edge into it."""
+def read_line(workdir, request, vdd):
+    """(vb, D_A - D_B mod T, duty, otrim, (code, dt)) for every read of one
+    line conversion, and line B's delay from the first clock edge into it."""
     t, (cktau, vb, cka, ckb, ck_b) = read_wrdata(os.path.join(workdir, "chain_wave.txt"), 5)
     half = vdd / 2
     out = []
-    for (code, dt, otrims), (_, _, reads) in zip(conversions, marks):
-        for otrim, (_, t_from, t_to) in zip(otrims, reads):
-            window = (t >= t_from) & (t <= t_to)
-            dab = modelfit.edge_delay(t, cka, ckb, half, t_from, t_to, T_CK)
-            try:
-                duty, _, missing = duty_whole_periods(t, cktau, half, t_from, t_to, period=T_CK)
-            except MeasureError:
-                duty, missing = None, 99
-            out.append((float(vb[window].mean()), dab, duty if missing == 0 else None,
-                        otrim, (code, dt)))
+    for reading in chain.read(os.path.join(workdir, "chain_wave.txt"), request, vdd, LINE_PROBES):
+        t_from, t_to = reading.window
+        dab = modelfit.edge_delay(t, cka, ckb, half, t_from, t_to, T_CK)
+        duty = reading.taut if reading.missing == 0 else None
+        out.append((reading.vb, dab, duty, reading.otrim, (request.code, request.dt)))
     first_in = crossings(t, ck_b, half, rising=True)
     first_out = crossings(t, ckb, half, rising=True)
     if first_in.size == 0 or first_out.size == 0:
         raise MeasureError("no clock edge into or out of line B")
-    d_b = first_out[0] - first_in[0]
-    return out, d_b
+    return out, first_out[0] - first_in[0]
 
 
 def line_params(reads, d_b_values):
@@ -285,6 +310,32 @@ def interp_line(line, v):
     return float(np.interp(v, x, y))
 
 
+# ------------------------------------------------------------- the INL ---
+
+def chain_inl(dts, duties, cal_dts=CAL_DT):
+    """INL of the chain's own duty: a least-squares cubic dt(x) through the
+    calibration intervals, then (dt_estimate - dt) / 48 ns at every
+    interval, in % FS. Returns (worst magnitude, signed worst, errors)."""
+    dts = [float(d) for d in dts]
+    if len(dts) != len(duties) or len(set(dts)) != len(dts):
+        raise MeasureError("the INL needs one duty for each interval")
+    x = np.asarray(duties, float)
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("a duty is missing")
+    if np.any(np.diff(x[np.argsort(dts)]) <= 0):
+        raise MeasureError("the duty does not rise with the interval")
+    index = {d: i for i, d in enumerate(dts)}
+    missing = [d for d in cal_dts if float(d) not in index]
+    if missing:
+        raise MeasureError(f"no reading at calibration intervals {missing}")
+    xc = np.array([x[index[float(d)]] for d in cal_dts])
+    centre, half = 0.5 * (xc.max() + xc.min()), 0.5 * (xc.max() - xc.min())
+    coef = np.polyfit((xc - centre) / half, np.asarray(cal_dts, float), 3)
+    errors = (np.polyval(coef, (x - centre) / half) - np.asarray(dts)) / FULL_SCALE_NS * 100
+    worst = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[worst])), float(errors[worst]), [float(e) for e in errors]
+
+
 # -------------------------------------------------------------- tester ----
 
 def tester(workdir, params, *args):
@@ -313,16 +364,14 @@ def need(figures, names, what):
         raise SystemExit(f"model: the {what} did not print {', '.join(missing)}")
 
 
-def read_agree(workdir, conversions, marks, vdd):
-    t, (cktau, _) = read_wrdata(os.path.join(workdir, "chain_wave.txt"), 2)
-    out = {}
-    for (_, dt, _), (_, _, reads) in zip(conversions, marks):
-        _, t_from, t_to = reads[0]
-        duty, _, missing = duty_whole_periods(t, cktau, vdd / 2, t_from, t_to, period=T_CK)
-        if missing:
-            raise MeasureError(f"cktau lost {missing} edges at {dt} ns")
-        out[dt] = duty
-    return out
+def tac_runs(header, netlist, vdd, work, name, points):
+    """The TAC-and-buffer deck at points; (code, dt, vtac, vb) each, and
+    the buffer's settling time constant."""
+    text, conversions, marks = transfer.deck_tac(
+        header, netlist, vdd, points, ("vtac", "vb"),
+        "model: TAC and buffer, vtac and vb against code and interval")
+    run(text, os.path.join(work, name), name)
+    return read_tac(os.path.join(work, name, "tac_wave.txt"), conversions, marks)
 
 
 def main():
@@ -330,29 +379,24 @@ def main():
     work = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    intervals = INL_DT if (corner == INL_CHAIN_CORNER
+                           or os.environ.get("DAPRSA_INL_CHAIN") == "1") else AGREE_DT
     if not os.access(TESTER, os.X_OK):
         raise SystemExit(f"model: {TESTER} is missing (run make -C model)")
+    t_wall = time.time()
 
-    # block runs: the TAC deck first, for the line decks' vb levels
-    def chain_job(index, conversions):
-        name = f"line{index}"
-        deck, marks = deck_chain(header, netlist, vdd, conversions, probes=LINE_PROBES)
-        run(deck, os.path.join(work, name), name)
-        return read_line(os.path.join(work, name), conversions, marks, vdd)
-
-    tac_text, tac_conv, tac_marks = deck_tac(header, netlist, vdd)
+    # block runs: the TAC deck first, for the line conversions' vb levels
     with ThreadPoolExecutor(4) as pool:
-        jobs = [pool.submit(run, tac_text, os.path.join(work, "tac"), "tac"),
-                pool.submit(run, deck_hold(header, netlist, vdd), os.path.join(work, "hold"), "hold"),
+        jobs = [pool.submit(run, deck_hold(header, netlist, vdd), os.path.join(work, "hold"), "hold"),
                 pool.submit(run, deck_osc(header, netlist, vdd), os.path.join(work, "osc"), "osc"),
                 pool.submit(run, deck_noise(header, netlist, vdd), os.path.join(work, "noise"), "noise")]
-        jobs[0].result()
-        tac_points, buf_tau = read_tac(os.path.join(work, "tac", "tac_wave.txt"), tac_conv, tac_marks)
+        tac_points, buf_tau = tac_runs(header, netlist, vdd, work, "tac", TAC_POINTS)
         tac = modelfit.tac_params(tac_points)
-        lines = [pool.submit(chain_job, i, c) for i, c in enumerate(line_decks(tac))]
-        line_reads = [job.result() for job in lines]
+        requests = line_requests(tac)
+        chain.readings(header, netlist, vdd, work, "line", requests, LINE_PROBES, jobs=CHAIN_JOBS)
         for job in jobs:
             job.result()
+    line_reads = [read_line(os.path.join(work, f"line{i}"), r, vdd) for i, r in enumerate(requests)]
 
     droop = modelfit.droop_rates(read_hold(log_of(work, "hold")))
     periods, start = read_osc(log_of(work, "osc"))
@@ -366,40 +410,72 @@ def main():
                     "tac_c_h_pf": TAC_C_H_PF, "tac_timeout_ns": TAC_TIMEOUT_NS,
                     "buf_settle_ns": buf_tau, "line_d_b_ns": d_b, "comb_offset_ns": comb,
                     "dco_jitter_ns": jitter, "dco_start_ns": start})
+    tables = {"droop": droop, "line": line, "otrim": otrim, "dco": periods}
+
+    # the first trim on the straight TAC law, then the TAC's table at its
+    # code and neighbours, one deck a code
+    first_params = os.path.join(work, "params_first.txt")
+    modelfit.write_params(first_params, scalars, tables, "benches/model.py")
+    first = tester(work, first_params, "+mode=trim")
+    need(first, ["trim_code"], "first trim")
+    codes = sorted({min(max(int(first["trim_code"]) + k, 0), 31) for k in TABLE_CODES})
+    with ThreadPoolExecutor(len(codes)) as pool:
+        table_runs = list(pool.map(
+            lambda c: tac_runs(header, netlist, vdd, work, f"tac{c}", [(c, d) for d in TABLE_DT]),
+            codes))
+    table_points = [p for points, _ in table_runs for p in points]
+    tables["tac"] = [(c, d, vt) for c, d, vt, _ in tac_points + table_points]
     params = os.path.join(work, "params.txt")
-    modelfit.write_params(params, scalars, {"droop": droop, "line": line, "otrim": otrim,
-                                            "dco": periods}, "benches/model.py")
+    modelfit.write_params(params, scalars, tables, "benches/model.py")
 
-    # the tester sequence on the model
-    figures = tester(work, params)
+    # the tester sequence on the model, and the calibration over ten seeds
+    with ThreadPoolExecutor(4) as pool:
+        full_job = pool.submit(tester, work, params, f"+cal_k={CAL_K}")
+        inl_runs = list(pool.map(lambda k: tester(work, params, "+mode=inl", f"+seed={k}",
+                                                  f"+cal_k={CAL_K}"), TESTER_SEEDS))
+        figures = full_job.result()
     need(figures, TESTER_FIGURES, "tester")
+    for k, result in zip(TESTER_SEEDS, inl_runs):
+        need(result, INL_FIGURES, f"tester's inl mode at seed {k}")
     code, ocode = int(figures["trim_code"]), int(figures["otrim_code"])
-    model_read = tester(work, params, "+mode=read", f"+trim={code}", f"+otrim={ocode}")
-    need(model_read, [f"read_taut_{i}" for i in range(len(AGREE_DT))], "model read")
+    residual_code = min(codes, key=lambda c: abs(c - code))
+    residual_mv, residual_pct = modelfit.tac_linearity(tables["tac"], residual_code)
+    model_read = tester(work, params, "+mode=read", f"+trim={code}", f"+otrim={ocode}",
+                        f"+nread={len(intervals)}")
+    need(model_read, [f"read_taut_{i}" for i in range(len(intervals))], "model read")
 
-    # the same codes on the chain
-    def agree_job(index, dts):
-        conversions = [(code, dt, (ocode,)) for dt in dts]
-        name = f"agree{index}"
-        deck, marks = deck_chain(header, netlist, vdd, conversions)
-        run(deck, os.path.join(work, name), name)
-        return read_agree(os.path.join(work, name), conversions, marks, vdd)
-
-    chain = {}
-    with ThreadPoolExecutor(3) as pool:
-        for result in pool.map(lambda a: agree_job(*a), enumerate(AGREE_DECKS)):
-            chain.update(result)
-    diffs = [model_read[f"read_taut_{i}"] - chain[dt] for i, dt in enumerate(AGREE_DT)]
+    # the same codes on the chain, one conversion an interval
+    agree_requests = [Request(code, dt, (ocode,), OSC_CODE if dt == OSC_DT else None)
+                      for dt in intervals]
+    chain_reads = chain.readings(header, netlist, vdd, work, "agree", agree_requests,
+                                 jobs=CHAIN_JOBS)
+    duty, osc_shift = {}, None
+    for request, conversion in zip(agree_requests, chain_reads):
+        for reading in conversion:
+            if not reading.clean:
+                raise MeasureError(f"cktau wrapped or lost edges at {request.dt} ns "
+                                   f"(gain {code}, otrim {ocode}): {reading.taut}")
+            if reading.osc:
+                osc_shift = reading.taut - conversion[0].taut
+        duty[request.dt] = conversion[0].taut
+    if osc_shift is None:
+        raise MeasureError("no reading with the oscillator running")
+    diffs = [model_read[f"read_taut_{i}"] - duty[dt] for i, dt in enumerate(intervals)]
 
     # block figures: line gain and curvature (R1, R5)
     v_lo, v_hi = line[0][0], line[-1][0]
     k_dl = (line[-1][1] - line[0][1]) / (v_hi - v_lo)
     v_top = min(0.7, v_hi)
     curvature = (d_b + interp_line(line, v_top)) / (d_b + interp_line(line, 0.2))
+    inl_worst = max(inl_runs, key=lambda r: r["inl_pct"])
+    distance_to_t = modelfit.period_mod_t(periods, T_CK * 1e9)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, value in tac.items():
         print(f"{name} = {value:.5g}")
+    print(f"tac_residual_mv = {residual_mv:.3f}")
+    print(f"tac_residual_pct = {residual_pct:.4f}")
+    print(f"tac_residual_code = {residual_code}")
     print(f"buf_settle_ns = {buf_tau:.3g}")
     for i, (v, rate) in enumerate(droop):
         print(f"droop{i}_vtac_v = {v:.4f}")
@@ -407,24 +483,47 @@ def main():
     for i, (v, d) in enumerate(line):
         print(f"line{i}_vb_v = {v:.4f}")
         print(f"line{i}_dab_ns = {d:.4f}")
-    for c, s in otrim:
-        print(f"otrim{c}_shift_ns = {s:.4f}")
+    for c, shift in otrim:
+        print(f"otrim{c}_shift_ns = {shift:.4f}")
     print(f"comb_offset_ns = {comb:.4f}")
     print(f"line_d_b_ns = {d_b:.3f}")
     print(f"k_dl_ns_per_v = {k_dl:.3f}")
     print(f"curvature_ratio = {curvature:.4f}")
     print(f"curvature_vb_v = {v_top:.3f}")
-    for k, p in enumerate(periods):
+    for k, (p, m) in enumerate(zip(periods, distance_to_t)):
         print(f"dco{k}_ns = {p:.3f}")
+        print(f"dco{k}_mod_t = {m:.3f}")
     print(f"dco_jitter_ns = {jitter:.3g}")
     print(f"dco_start_ns = {start:.2f}")
+    print(f"first_trim_code = {int(first['trim_code'])}")
     for name in TESTER_FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
-    for i, dt in enumerate(AGREE_DT):
-        print(f"agree_model_{int(dt)}ns = {model_read[f'read_taut_{i}']:.4f}")
-        print(f"agree_chain_{int(dt)}ns = {chain[dt]:.4f}")
+        print(f"tester_{name} = {figures[name]:.6g}")
+    for name in ("sigma_ratio",):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
+    print(f"sigma_t = {figures['sigma_t']:.6f}")
+    for k, result in zip(TESTER_SEEDS, inl_runs):
+        print(f"inl_seed{k}_pct = {result['inl_pct']:.4f}")
+    print(f"inl_pct = {inl_worst['inl_pct']:.5f}")
+    print(f"inl_signed_worst_pct = {inl_worst['inl_signed_worst_pct']:.5f}")
+    print(f"inl_between_pct = {max(r['inl_between_pct'] for r in inl_runs):.5f}")
+    print(f"cal_k = {inl_worst['cal_k']:.0f}")
+    print(f"test_ms = {max(r['test_ms'] for r in inl_runs):.3f}")
+    print(f"trim_code = {code}")
+    print(f"otrim_code = {ocode}")
+    for i, dt in enumerate(intervals):
+        print(f"agree_model_{dt:g}ns = {model_read[f'read_taut_{i}']:.4f}")
+        print(f"agree_chain_{dt:g}ns = {duty[dt]:.4f}")
     print(f"agree = {max(abs(d) for d in diffs):.4f}")
     print(f"agree_signed_worst = {max(diffs, key=abs):.4f}")
+    print(f"agree_intervals = {len(intervals)}")
+    print(f"osc_shift_t = {osc_shift:.4f}")
+    if len(intervals) == len(INL_DT):
+        worst, signed, _ = chain_inl(intervals, [duty[dt] for dt in intervals])
+        print(f"inl_chain_pct = {worst:.4f}")
+        print(f"inl_chain_signed_pct = {signed:.4f}")
+    print(f"chain_conversions = {len(requests) + len(agree_requests)}")
+    print(f"wall_s = {time.time() - t_wall:.0f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
 
 

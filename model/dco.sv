@@ -8,6 +8,9 @@ module dco (
 );
     import daprsa_params::*;
 
+    // ckdco's high phase is w's slow rise, the same at every code
+    localparam real HIGH_NS = 1.7;
+
     longint unsigned rng;
     real period;
 
@@ -32,24 +35,30 @@ module dco (
     initial begin
         int seed;
         load();
+        for (int k = 0; k < NCODES_DCO; k++)
+            if (!(dco_period_ns[k] > 2.0 * HIGH_NS))
+                $fatal(1, "dco: the period at code %0d is under twice ckdco's high phase", k);
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         rng = 64'h9E3779B97F4A7C15 * (longint'(seed) + 1);
         if (rng == 0) rng = 64'h9E3779B97F4A7C15;
         ckdco = 1'b0;
     end
 
-    // The code present at a rising edge sets the period that starts there;
-    // the logic moves it on that same edge, for the next period.
+    // The bank on x sets the low phase that follows the high one. The logic
+    // moves the code on the rising edge and it reaches the bank 0.3 ns later
+    // (tt), well inside the high phase, so the code read as ckdco falls sets
+    // the period that began at that rising edge. A 0 -> 15 -> 0 step through
+    // a kit flop and buffer at tt gave the new code's period from that edge.
     initial forever begin
         @(posedge en);
         #(dco_start_ns);
         while (en) begin
-            if ($isunknown(code)) $fatal(1, "dco: code is unknown at a rising edge");
-            period = dco_period_ns[code] + dco_jitter_ns * gaussian();
             ckdco = 1'b1;
-            #(period / 2.0);
+            #(HIGH_NS);
             ckdco = 1'b0;
-            #(period / 2.0);
+            if ($isunknown(code)) $fatal(1, "dco: code is unknown after a rising edge");
+            period = dco_period_ns[code] + dco_jitter_ns * gaussian();
+            #(period - HIGH_NS);
         end
     end
 

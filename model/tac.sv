@@ -11,16 +11,17 @@ module tac (
 );
     import daprsa_params::*;
 
-    // The ramp is drawn in steps the buffer follows; the end point is exact.
+    // The ramp is drawn in steps the buffer follows; the held value is exact.
     localparam real RAMP_STEP_NS = 0.25;
     localparam real DROOP_STEP_NS = 100.0;
 
     localparam int READY = 0, CHARGING = 1, HELD = 2;
 
     int   state;
+    int   code;
     bit   stop_seen;
     real  t_start, t_end, t_droop;
-    real  slope;                    // V/ns
+    real  t_from, v_from, v_end;    // the ramp's segment, from (t_from, v_from) to (t_end, v_end)
     event charge;
 
     initial begin
@@ -28,6 +29,16 @@ module tac (
         state = READY;
         vtac  = tac_v0_v;
     end
+
+    // the held value of a charge that ends at t: the law at dt = t - t_ped - START
+    function automatic real held(input real t);
+        return tac_v0_v + gain_scale * (tac_vtac(code, t - tac_t_ped_ns - t_start) - tac_v0_v);
+    endfunction
+
+    function automatic real ramp(input real t);
+        if (t >= t_end || t_end - t_from < 1.0e-6) return v_end;
+        return v_from + (v_end - v_from) * (t - t_from) / (t_end - t_from);
+    endfunction
 
     // arm clears the detector and holds C_H at vref
     always @(posedge arm) begin
@@ -41,9 +52,12 @@ module tac (
         if (!arm && state == READY) begin
             state     = CHARGING;
             stop_seen = 1'b0;
+            code      = int'(trim);
             t_start   = $realtime;
+            t_from    = t_start;
+            v_from    = tac_v0_v;
             t_end     = t_start + tac_timeout_ns;
-            slope     = tac_unit_v_per_ns * (tac_k0 + real'(trim)) * gain_scale;
+            v_end     = held(t_end);
             -> charge;
         end
     end
@@ -52,7 +66,12 @@ module tac (
     always @(posedge stop) begin
         if (!arm && state == CHARGING && !stop_seen) begin
             stop_seen = 1'b1;
-            if ($realtime + tac_t_ped_ns < t_end) t_end = $realtime + tac_t_ped_ns;
+            if ($realtime + tac_t_ped_ns < t_end) begin
+                v_from = ramp($realtime);
+                t_from = $realtime;
+                t_end  = $realtime + tac_t_ped_ns;
+                v_end  = held(t_end);
+            end
         end
     end
 
@@ -63,10 +82,10 @@ module tac (
         while (state == CHARGING && $realtime < t_end - 1.0e-6) begin
             if (t_end - $realtime > RAMP_STEP_NS) #(RAMP_STEP_NS);
             else #(t_end - $realtime);
-            if (state == CHARGING)
-                vtac = tac_v0_v + slope * (($realtime < t_end ? $realtime : t_end) - t_start);
+            if (state == CHARGING) vtac = ramp($realtime);
         end
         if (state == CHARGING) begin
+            vtac    = v_end;
             state   = HELD;
             t_droop = $realtime;
         end

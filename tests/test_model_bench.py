@@ -92,16 +92,74 @@ def test_line_params_implausible_line_b_delay_fails():
         model.line_params(reads(CURVE), [2e-9])
 
 
-def test_line_decks_rise_to_the_top_level():
+def test_line_requests_span_the_levels():
     tac = {"tac_v0_v": 0.19, "tac_unit_v_per_ns": 1.5e-4, "tac_k0": 26.6, "tac_t_ped_ns": 16.0}
-    decks = model.line_decks(tac)
-    points = [p for deck in decks for p in deck]
-    levels = sorted(model.vtac_at(tac, c, dt) for c, dt, _ in points)
-    assert len(points) == 6
-    assert levels[0] == pytest.approx(model.vtac_at(tac, 0, 2.0))
+    requests = model.line_requests(tac)
+    levels = sorted({model.vtac_at(tac, r.code, r.dt) for r in requests})
+    assert len(requests) == model.LINE_LEVELS + len(model.OTRIM_ENDS)
+    assert len(levels) == model.LINE_LEVELS
+    assert levels[0] == pytest.approx(model.vtac_at(tac, 0, 2.0), abs=0.002)
     assert levels[-1] == pytest.approx(model.VB_TOP, abs=0.002)
-    assert all(2.0 <= dt <= 50.0 for _, dt, _ in points)
+    assert all(2.0 <= r.dt <= 50.0 for r in requests)
     assert np.all(np.diff(levels) > 0.03)
+    anchors = [r for r in requests if (r.code, r.dt) == (0, 25.0)]
+    assert sorted(r.otrims for r in anchors) == [(0,), (16,), (31,)]
+
+
+def test_line_requests_refuse_a_flat_tac():
+    tac = {"tac_v0_v": 0.19, "tac_unit_v_per_ns": 1e-6, "tac_k0": 26.6, "tac_t_ped_ns": 16.0}
+    with pytest.raises(FitError):
+        model.line_requests(tac)
+
+
+def transfer_curve(dt):
+    """A convex duty against the interval with a known cubic bow."""
+    return 0.12 + 0.0145 * dt + 2.0e-5 * dt * dt + 3.0e-7 * dt ** 3
+
+
+def test_chain_inl_of_a_cubic_is_zero():
+    dts = model.INL_DT
+    worst, signed, errors = model.chain_inl(dts, [transfer_curve(d) for d in dts])
+    assert worst < 0.02
+    assert len(errors) == 17
+
+
+def test_chain_inl_known_bump_between_calibration_points():
+    # a 0.002 T bump at 23 ns, between calibration points, reads about
+    # 0.002 / 0.0167 T/ns = 0.12 ns, 0.25 % FS, with its sign
+    dts = model.INL_DT
+    bump = [transfer_curve(d) + (0.002 if d == 23.0 else 0.0) for d in dts]
+    worst, signed, errors = model.chain_inl(dts, bump)
+    slope = (transfer_curve(23.5) - transfer_curve(22.5))
+    assert worst == pytest.approx(0.002 / slope / 48 * 100, rel=0.1)
+    assert signed > 0
+    dip = [transfer_curve(d) - (0.002 if d == 23.0 else 0.0) for d in dts]
+    assert model.chain_inl(dts, dip)[1] == pytest.approx(-signed, rel=0.1)
+
+
+def test_chain_inl_worst_in_either_order():
+    dts = model.INL_DT
+    low = [transfer_curve(d) + (0.001 if d == 5.0 else 0.0) - (0.003 if d == 41.0 else 0.0)
+           for d in dts]
+    high = [transfer_curve(d) + (0.003 if d == 5.0 else 0.0) - (0.001 if d == 41.0 else 0.0)
+            for d in dts]
+    worst, signed, errors = model.chain_inl(dts, low)
+    assert signed < 0 and worst == pytest.approx(abs(errors[dts.index(41.0)]))
+    worst, signed, errors = model.chain_inl(dts, high)
+    assert signed > 0 and worst == pytest.approx(abs(errors[dts.index(5.0)]))
+
+
+def test_chain_inl_missing_or_garbled_fails():
+    dts = list(model.INL_DT)
+    duties = [transfer_curve(d) for d in dts]
+    with pytest.raises(MeasureError):
+        model.chain_inl(dts[:-1], duties)
+    with pytest.raises(MeasureError):
+        model.chain_inl([d for d in dts if d != 26.0], [x for d, x in zip(dts, duties) if d != 26.0])
+    with pytest.raises(MeasureError):
+        model.chain_inl(dts, duties[:5] + [float("nan")] + duties[6:])
+    with pytest.raises(MeasureError):
+        model.chain_inl(dts, duties[::-1])
 
 
 def test_interp_line_straight_past_the_ends():

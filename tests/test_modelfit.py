@@ -136,3 +136,160 @@ def test_write_params_round_trip(tmp_path):
     assert "line_dab_ns[1] 3" in text
     assert "dco_period_ns[1] 8" in text
     assert math.isclose(float(text.split("otrim_shift_ns[0] ")[1].split()[0]), -2.0)
+
+
+def bowed_points(code=8, unit=7.7352e-3, q=1e-5, dts=range(2, 51, 6)):
+    """vtac(dt) with a symmetric bow about 26 ns whose mean over 2..50 ns is 0,
+    so its least-squares line is the straight part: the largest distance is
+    336 q at both ends."""
+    return [(code, float(dt), 0.2 + unit * (dt + 20) + q * ((dt - 26) ** 2 - 240)) for dt in dts]
+
+
+def test_tac_table_sorts_and_keeps_every_point():
+    points = bowed_points(8) + bowed_points(6) + [(16, 45.0, 0.7), (16, 5.0, 0.4)]
+    codes, dts, vtacs = modelfit.tac_table(list(reversed(points)))
+    assert codes == [6] * 9 + [8] * 9 + [16, 16]
+    assert dts[:9] == [2.0 + 6 * i for i in range(9)]
+    assert dts[-2:] == [5.0, 45.0]
+    assert vtacs[-2:] == [0.4, 0.7]
+    assert vtacs[9] == pytest.approx(bowed_points(8)[0][2])
+
+
+@pytest.mark.parametrize("bad", ["twice", "code_32", "half_code", "zero_dt", "short_tuple",
+                                 "no_table_code", "falls"])
+def test_tac_table_bad_points_fail(bad):
+    points = bowed_points(8)
+    change = {
+        "twice": lambda p: p + [(8, 14.0, 0.5)],
+        "code_32": lambda p: p + [(32, 5.0, 0.4)],
+        "half_code": lambda p: p + [(8.5, 5.0, 0.4)],
+        "zero_dt": lambda p: p + [(16, 0.0, 0.4)],
+        "short_tuple": lambda p: p + [(16, 5.0)],
+        "no_table_code": lambda p: p[:3],
+        "falls": lambda p: p[:4] + [(8, 28.0, 0.1)] + p[5:],
+    }[bad]
+    with pytest.raises(FitError):
+        modelfit.tac_table(change(points))
+
+
+def test_tac_linearity_known_bow():
+    mv, pct = modelfit.tac_linearity(bowed_points(), 8)
+    assert mv == pytest.approx(3.36, abs=1e-6)
+    assert pct == pytest.approx(3.36 / 7.7352 / 48 * 100, rel=1e-6)
+
+
+def test_tac_linearity_bow_of_either_sign():
+    # the ends lie 336 q off and the middle 240 q the other way: the larger wins either way
+    up = modelfit.tac_linearity(bowed_points(q=1e-5), 8)
+    down = modelfit.tac_linearity(bowed_points(q=-1e-5), 8)
+    assert down == pytest.approx(up, rel=1e-9)
+
+
+def test_tac_linearity_straight_reads_zero_and_other_codes_stay_out():
+    points = bowed_points(8, q=0.0) + bowed_points(9, q=3e-5)
+    mv, pct = modelfit.tac_linearity(points, 8)
+    assert mv < 1e-9 and pct < 1e-9
+    assert modelfit.tac_linearity(points, 9)[0] == pytest.approx(3 * 3.36, rel=1e-6)
+
+
+def test_tac_linearity_too_few_or_falling_fails():
+    with pytest.raises(FitError):
+        modelfit.tac_linearity(bowed_points()[:2] + [(9, 5.0, 0.3)], 8)
+    with pytest.raises(FitError):
+        modelfit.tac_linearity(bowed_points(unit=-7e-3), 8)
+
+
+def test_write_params_tac_table(tmp_path):
+    scalars = {k: 1.0 for k in modelfit.REQUIRED}
+    scalars["corner"] = "tt"
+    tables = {"droop": [(0.2, 1e-9), (0.6, 2e-9)], "line": [(0.2, 1.0), (0.4, 3.0)],
+              "otrim": [(0, -2.0), (16, 0.0)], "dco": [7.0, 8.0],
+              "tac": [(16, 5.0, 0.4)] + list(reversed(bowed_points(8)))}
+    path = tmp_path / "p.txt"
+    modelfit.write_params(path, scalars, tables, "test")
+    rows = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition(" ")
+        rows[key] = value
+    assert rows["tac_table_code[0]"] == "8"
+    assert float(rows["tac_table_dt_ns[0]"]) == 2.0
+    assert float(rows["tac_table_vtac_v[0]"]) == pytest.approx(bowed_points(8)[0][2], abs=1e-7)
+    assert rows["tac_table_code[9]"] == "16"
+    assert "tac_table_code[10]" not in rows
+    tables["tac"] = [(8, 5.0, 0.4)]
+    with pytest.raises(FitError):
+        modelfit.write_params(path, scalars, tables, "test")
+
+
+def test_period_mod_t_known_answer():
+    assert modelfit.period_mod_t([20.0, 7.0, 14.9, 25.0], 10.0) == pytest.approx([0.0, 0.3, 0.49, 0.5])
+    with pytest.raises(FitError):
+        modelfit.period_mod_t([7.0], 0.0)
+
+
+def test_sigma_ratio_known_answers():
+    # a quarter-period step samples four fixed phases, two of them high: no
+    # noise but the tail past the last harmonic, taken as white (0.01)
+    assert modelfit.sigma_ratio_iid([12.5] * 16, 10.0, 0.5) == pytest.approx(0.0, abs=0.015)
+    # steps spread evenly over the clock period: every odd harmonic averages out
+    spread = [7.0 + 0.625 * k for k in range(16)]
+    assert modelfit.sigma_ratio_iid(spread, 10.0, 0.5) == pytest.approx(1.0, abs=2e-3)
+    # a step of a whole period never moves the phase
+    assert modelfit.sigma_ratio_iid([20.0] * 16, 10.0, 0.3) == math.inf
+
+
+def test_sigma_ratio_two_steps():
+    # steps of T/4 and 3T/4: phi_1 = 0, phi_2 = -1, phi_3 = 0, so at duty 1/4 the
+    # variance is the Bernoulli one less the even harmonics: 1 - 2 sum_j |f_2j|^2 / (3/16)
+    expected = 1 - sum(2 * math.sin(math.pi * m / 4) ** 2 / (math.pi * m) ** 2
+                       for m in range(2, 20000, 4)) / (3 / 16)
+    assert modelfit.sigma_ratio_iid([12.5, 17.5], 10.0, 0.25) ** 2 == pytest.approx(expected, abs=2e-4)
+
+
+def test_sigma_ratio_bad_input_fails():
+    with pytest.raises(FitError):
+        modelfit.sigma_ratio_iid([7.0], 10.0, 1.0)
+    with pytest.raises(FitError):
+        modelfit.sigma_ratio_iid([], 10.0, 0.5)
+
+
+def test_lfsr_codes_follow_the_logic():
+    # daprsa_core from its power-up seed 0x0ACE1 (code 1): codes after each edge
+    assert list(modelfit.lfsr_codes()[:12]) == [14, 5, 15, 7, 6, 5, 2, 6, 2, 6, 0, 11]
+    codes = modelfit.lfsr_codes()
+    assert len(codes) == 2 ** 17 - 1
+    assert list(np.bincount(codes)) == [8191] + [8192] * 15
+
+
+def test_sigma_ratio_lfsr_known_answers():
+    # four fixed sampling phases, two of them high, whatever the codes: no noise
+    assert modelfit.sigma_ratio_lfsr([12.5] * 16, 10.0, 0.5, nsamp=1024, runs=16) == 0.0
+    # every step a whole period: each conversion reads all high or all low
+    # (the phase is uniform), so sigma is sqrt(p (1 - p)) against sqrt(p (1 - p) / n)
+    ratio = modelfit.sigma_ratio_lfsr([20.0] * 16, 10.0, 0.3, nsamp=64, runs=4000)
+    assert ratio == pytest.approx(8.0, rel=0.05)
+
+
+def test_sigma_ratio_lfsr_matches_a_sample_walk():
+    # the same conversions walked one sample at a time, from the same draws
+    periods = [7.0 + 1.1 * k for k in range(16)]
+    codes = modelfit.lfsr_codes()
+    rng = np.random.default_rng(3)
+    counts = []
+    for r in range(4):
+        jitter = rng.standard_normal(63) * 0.0
+        phase, high = rng.uniform(0, 10.0), 0
+        for n in range(64):
+            high += (phase % 10.0) < 4.0
+            if n < 63:
+                phase += periods[codes[r * (2 ** 17 - 1) // 4 + n]] + jitter[n]
+        counts.append(high / 64)
+    expected = np.std(counts, ddof=1) / math.sqrt(0.4 * 0.6 / 64)
+    assert modelfit.sigma_ratio_lfsr(periods, 10.0, 0.4, nsamp=64, runs=4, seed=3) == pytest.approx(expected)
+
+
+def test_sigma_ratio_lfsr_bad_input_fails():
+    with pytest.raises(FitError):
+        modelfit.sigma_ratio_lfsr([7.0] * 15, 10.0, 0.5)
+    with pytest.raises(FitError):
+        modelfit.sigma_ratio_lfsr([7.0] * 16, 10.0, 0.0)

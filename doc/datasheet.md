@@ -70,11 +70,21 @@ Each die is trimmed and calibrated once, from pins and counts only:
    convex transfer by several codes. The gain code is then binary-searched
    MSB first on 50 ns counts towards 0.85. A reading that falls as the code
    rises, or that has no CKtau edges, is taken as too high (a wrap).
-   The result and the next code up are read again, and the one nearer 0.85
-   is kept.
-3. Calibration: nine intervals evenly spaced from 2 to 50 ns, and a
+3. Offset again: the 25 ns reading at gain code 0 also holds the TAC's own
+   gain, so a die with a strong TAC would trim to a low gain code and lose
+   its 2 ns margin. The offset code is searched again at the gain code just
+   found, towards 0.30 at 14 ns.
+4. Gain again: the codes within 4 of the gain code are read at 50 ns, one at
+   a time, and the one nearest 0.85 below a wrap is kept.
+5. Calibration: nine intervals evenly spaced from 2 to 50 ns, each read as
+   the mean N_Y/N_DCO of K = 16 conversions of 2^14 samples, and a
    least-squares cubic from x to dt. Its four coefficients are written to the
-   coefficient registers.
+   coefficient registers. One conversion a point is not enough: its sigma of
+   about 0.0039 T is 0.6 % FS after the trimmed slope, and the cubic carries
+   it into every reading. With K = 16 the model's worst INL over ten tester
+   seeds was 0.27 % FS at the typical parameter file (0.39 % at K = 8,
+   0.18 % at K = 32). The calibration takes 9 x 16 conversions, about 40 ms
+   of tester time a die, and the whole sequence about 42 ms at typical.
 
 ## Pins
 
