@@ -4,12 +4,18 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from waveform import MeasureError, crossings, duty_whole_periods, read_wrdata  # noqa: E402
 
 T_CK = 10e-9
-NEEDED = ("cnt_ny", "cnt_ndco", "t_hold", "t_en", "vsup")
+NEEDED = ("cnt_ny", "cnt_ndco", "nsamp", "t_launch", "t_hold", "t_en", "t_cnt", "vsup")
+
+# The sampler and the synchroniser flop delay N_Y's enable by two edges, so
+# done rises just after the second edge past the last sample.
+DRAIN_EDGES = 2
 
 
 def read_echoes(path):
@@ -29,9 +35,31 @@ def read_echoes(path):
     return vals
 
 
+def sample_edges(t, ckdco, thr, t_cnt, t_done):
+    """ckdco's rising edges that the counters took as samples.
+
+    en_cnt rises while the oscillator is stopped, so the first rising edge
+    after t_cnt is the first sample. N_DCO counts edges 1 to nsamp and N_Y
+    adds the same samples two edges later, so done rises just after edge
+    nsamp + 2. The samples are the edges in (t_cnt, t_done] less the last two.
+    """
+    rise = crossings(t, ckdco, thr, rising=True)
+    window = rise[(rise > t_cnt) & (rise <= t_done)]
+    if window.size <= DRAIN_EDGES:
+        raise MeasureError(f"{window.size} rising edges of ckdco between en_cnt and done")
+    return window[:-DRAIN_EDGES]
+
+
+def largest_phase_gap(edges, t_ref, period):
+    """Largest gap between the edges' phases to a clock, sorted mod period, in periods."""
+    phase = np.sort(np.mod(np.asarray(edges, float) - t_ref, period) / period)
+    gaps = np.diff(np.append(phase, phase[0] + 1.0))
+    return float(gaps.max())
+
+
 def figures(folder):
     e = read_echoes(os.path.join(folder, "run.log"))
-    t, (cktau, done) = read_wrdata(os.path.join(folder, "convert_wave.txt"), 2)
+    t, (cktau, done, ckdco) = read_wrdata(os.path.join(folder, "convert_wave.txt"), 3)
     thr = e["vsup"] / 2
     t_done = crossings(t, done, thr, rising=True)
     if t_done.size != 1:
@@ -39,6 +67,15 @@ def figures(folder):
     ny, ndco = e["cnt_ny"], e["cnt_ndco"]
     if ndco <= 0 or ny < 0 or ny > ndco or ny != int(ny) or ndco != int(ndco):
         raise MeasureError(f"counts ny={ny} ndco={ndco} make no ratio")
+    if ndco != e["nsamp"]:
+        raise MeasureError(f"N_DCO = {ndco:g} at done, nsamp = {e['nsamp']:g}")
+
+    # every count must be one edge of the waveform
+    edges = sample_edges(t, ckdco, thr, e["t_cnt"], float(t_done[0]))
+    if edges.size != ndco:
+        raise MeasureError(f"ckdco shows {edges.size} samples, N_DCO counted {ndco:g}")
+    gap = largest_phase_gap(edges, e["t_launch"], T_CK)
+
     taut, nper, miss = duty_whole_periods(t, cktau, thr, e["t_en"], float(t_done[0]),
                                           period=T_CK)
     if miss:
@@ -53,7 +90,7 @@ def figures(folder):
     ratio = ny / ndco
     return {"taut": taut, "ny": int(ny), "ndco": int(ndco), "ratio": ratio,
             "err": abs(ratio - taut), "taut_periods": nper, "taut_hold": hold,
-            "osc_kick_t": taut - hold}
+            "osc_kick_t": taut - hold, "ndco_edges": int(edges.size), "phase_gap_t": gap}
 
 
 def main(argv):
@@ -67,6 +104,8 @@ def main(argv):
     print(f"taut = {f['taut']:.4f}")
     print(f"ny = {f['ny']}")
     print(f"ndco = {f['ndco']}")
+    print(f"ndco_edges = {f['ndco_edges']}")
+    print(f"phase_gap_t = {f['phase_gap_t']:.4f}")
     print(f"ratio = {f['ratio']:.4f}")
     print(f"err = {f['err']:.4f}")
     print(f"taut_periods = {f['taut_periods']}")

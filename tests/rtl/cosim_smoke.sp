@@ -15,9 +15,10 @@ vsmp  smp  0 pulse(0 1.8 22n 100p 100p 9.9n 30n)
 vhi   hi   0 1.8
 vlo   lo   0 0
 
-* analog to digital: thresholds at 0.7/0.9 V of a 1.8 V swing, 1 ps delays
+* analog to digital: one threshold at 0.9 V with no unknown band, as in the
+* convert bench, 1 ps delays
 abr_in [ck por rst cnt smp hi lo] [d_ck d_por d_rst d_cnt d_smp d_hi d_lo] bridge_in
-.model bridge_in adc_bridge in_low=0.7 in_high=0.9 rise_delay=1p fall_delay=1p
+.model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 
 * the logic (rtl/cosim/daprsa_cosim.sv): ports in declaration order, each
 * vector MSB first: din[19:0] = {nsamp[14:0], sample, en_cnt, rst_n, por_n,
