@@ -82,5 +82,7 @@ if nbad = 0
 else
   echo "loop gain did not cross 0 dB at $&nbad operating points"
 end
+* CPU seconds of the analyses, for the CI budget table
+rusage time
 .endc
 .end

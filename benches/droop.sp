@@ -68,5 +68,7 @@ echo "droop_2ns_mv = $&d2"
 echo "droop_50ns_mv = $&d50"
 echo "armwait_mv = $&dw"
 echo "droop_mv = $&dmax"
+* CPU seconds of the analyses, for the CI budget table
+rusage time
 .endc
 .end

@@ -181,5 +181,7 @@ echo "q_hold_err_v = $&qerr"
 echo "q_hold_err1_v = $&qe1"
 echo "q_hold_err0_v = $&qe0"
 echo "found = $&found"
+* CPU seconds of the analyses, for the CI budget table
+rusage time
 .endc
 .end

@@ -146,5 +146,7 @@ echo "flag_25ns_after = $&fl_25b"
 echo "vtac_80ns_v = $&vt80"
 echo "flags_ok = $&flags_ok"
 echo "found = $&found"
+* CPU seconds of the analyses, for the CI budget table
+rusage time
 .endc
 .end

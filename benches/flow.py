@@ -5,6 +5,7 @@ slow and the fast corner (flow/run.sh, flow/sta.tcl)."""
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -265,6 +266,8 @@ def main():
         for name, value in figures(reports, drc):
             print(f"{name} = {value:.4f}" if isinstance(value, float)
                   else f"{name} = {value}")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
     except ReportError as error:
         print(f"flow: {error}")
         return 1

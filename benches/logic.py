@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -76,6 +77,8 @@ def main():
     print(f"listed_misses = {misses}")
     print(f"failures = {failures}")
     print(f"reset_unknown = {unknown}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
     return 0
 
 

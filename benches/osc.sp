@@ -307,5 +307,7 @@ echo "runt_high_ns = $&runt"
 echo "tog_short_ns = $&tshort"
 echo "tog_long_ns = $&tlong"
 echo "found = $&found"
+* CPU seconds of the analyses, for the CI budget table
+rusage time
 .endc
 .end

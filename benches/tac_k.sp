@@ -70,5 +70,7 @@ if ok > 0
 else
   echo "tac_k: START/STOP edges or the charge were not seen"
 end
+* CPU seconds of the analyses, for the CI budget table
+rusage time
 .endc
 .end

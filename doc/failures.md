@@ -326,3 +326,39 @@ from schematic runs (`signoff sim`) at the corner named.
   carried comment lines as context, which the pass on cells/ changed, and
   one no longer applied. Fix: both patches were made again against the new
   file and checked with `patch --dry-run`.
+
+## chain readings and CI time
+
+- **A retrim read of the offset code was far from settled.** The transfer
+  bench read the offset step, and the model bench the offset trim's ends,
+  60 ns after switching `otrim` in the same conversion. The trim units'
+  shared gate node (16 diode units at about 40 nA) settles with about
+  50 ns, and a step from code 0 to 31 overshoots cktau's high time by 3 ns
+  first: 120 ns after the switch the reading was still 0.065 T off, 260 ns
+  after it 0.002 T (whole chain at tt, gain code 0, 25 ns, development
+  run). Fix: `benches/chain.py` waits 260 ns less 50 ns times the log of
+  31 over the step, and the model bench reads the trim's ends in
+  conversions of their own.
+- **Launching CK_IN after the hold made chain readings longer, not
+  shorter.** With the clock gated through the charge and launched 180 ns
+  after STOP, cktau's duty at 50 ns still moved by 0.04 T over the next
+  200 ns while the stages' kick-back settled the lines' bias (tt, gain
+  code 12, development run). Fix: chain readings keep CK_IN running from
+  t = 0 and read at STOP plus 140-180 ns.
+- **reltol 1e-3 saved 15 % of the CPU but sat on the numerics' budget.**
+  Halving the step or trtol from that base moved the 50 ns reading by
+  0.00195 and 0.00192 T against the 0.002 T budget (convergence deck at
+  tt, development run). Fix: none; the benches stay at 5e-4, whose
+  largest move is 0.0015 T (`doc/convergence.md`).
+- **A 100 ps step saved no CPU.** The lines switch somewhere in every
+  nanosecond, so the step is set by the edges, not by its bound; at 100 ps
+  the readings wandered by +-0.003 T between windows (same runs). The
+  chain stays at 50 ps.
+- **CI time is set by the lines' bias.** A chain reading is about 80 %
+  settling: after a 0.4 V step of vb, line A's vp settles with about 18 ns
+  and a 28 ns tail (idle lines at tt, 0.1 % at 156 ns), and every row on
+  the chain needs its own conversion. The bench-side levers (50 ps, one
+  conversion a deck, reads at the settle the interval needs, decks side by
+  side) leave CI above its 45-minute and 300-CPU-minute budget; a faster
+  line bias is left to the lines' rework, which resizes the same devices
+  for matching.
