@@ -132,12 +132,17 @@ not built yet. `.ci/run` runs `make test` and prints that list.
 Trimming a part takes two static codes, searched in this order: the offset
 of line B (`otrim0..4`, mid-code 16) so that a 25 ns interval at gain code 0
 reads tau/T = 0.30, then the TAC's gain (`trim0..4`) so that 50 ns reads
-0.85. A cubic through nine calibration intervals then turns N_Y/N_DCO into
+0.85, then the offset again at that gain code so that 14 ns reads 0.30, and
+the gain again within 4 codes. A cubic through nine calibration intervals,
+each the mean of 16 conversions of 2^14 samples, then turns N_Y/N_DCO into
 dt. START must come at least 200 ns after `arm` rises, so that vb has
 returned to vref after an interval of up to 80 ns or a missing STOP. The
 datasheet gives the pins, registers and the tester's sequence.
 
-Other targets: `make layout` draws the TAC and the buffer (GDS in
+Other targets: `make convert-long` runs the typical conversion with 256
+samples (about two hours of one core); `make inl-chain CORNER=tt` reads
+the whole chain at the 17 INL intervals at one corner and prints its own
+INL (CI does so at ss_cold); `make layout` draws the TAC and the buffer (GDS in
 `build/layout`); `make model` builds the model's tester and
 `make -C model run` runs it on a typed-in typical parameter file; `make
 plots` writes the datasheet's plots from a sign-off run; `make pair` runs
