@@ -23,11 +23,13 @@ from waveform import MeasureError, read_wrdata  # noqa: E402
 # Then a high point at gain code 31, its interval chosen on the TAC deck's
 # fit for vb 0.22 V above the offset read (about vb at 50 ns after trim),
 # read at the first offset code because the offset trim's step is not
-# constant over its range.
+# constant over its range. One mismatch sample lost cktau's edges there
+# (tau/T crept past 0.87 and stuck high), so a high point that is not clean
+# is read again 0.18 V above.
 OFFSET_DT = 25.0
 OFFSET_TARGET = 0.30
 STEP_CODE = 31
-HIGH_CODE, HIGH_RISE = 31, 0.22
+HIGH_CODE, HIGH_RISES = 31, (0.22, 0.18)
 
 # Second pass: the 25 ns read at gain code 0 also holds the TAC gain's
 # share of tau/T, so a die with a strong TAC trims to a low gain code and
@@ -215,9 +217,12 @@ def main():
     otrim_first, step = choose_offset(base, step_read)
 
     # high point at the first offset code, then the first gain code
-    dt_high = (base.vb + HIGH_RISE - vbfit(HIGH_CODE, 0.0)) / vbfit.gain(HIGH_CODE)
-    dt_high = round(min(max(dt_high, 2.0), 50.0), 1)
-    (high,), = readings("high", [Request(HIGH_CODE, dt_high, (otrim_first,))])
+    for rise_v in HIGH_RISES:
+        dt_high = (base.vb + rise_v - vbfit(HIGH_CODE, 0.0)) / vbfit.gain(HIGH_CODE)
+        dt_high = round(min(max(dt_high, 2.0), 50.0), 1)
+        (high,), = readings("high", [Request(HIGH_CODE, dt_high, (otrim_first,))])
+        if high.clean:
+            break
     check([high], "high point")
     low = (base.vb, base.taut + (otrim_first - OTRIM_MID) * step)
     first = Prediction(vbfit, low, slope(low, (high.vb, high.taut)))

@@ -244,3 +244,16 @@ def test_missing_environment_fails(monkeypatch):
     with pytest.raises(SystemExit) as exc:
         transfer.main()
     assert "SIGNOFF_HEADER" in str(exc.value)
+
+
+def test_high_point_read_again_lower_when_it_wraps(monkeypatch, tmp_path, capsys):
+    # the first high point reads 0.984, past the clean range; the bench reads
+    # it again 0.18 V above the offset read, one conversion more
+    first_dt = f_high()
+    fake(monkeypatch, tmp_path,
+         shift={"high": lambda r: 0.225 if abs(r.dt - first_dt) < 0.05 else 0.0})
+    transfer.main()
+    f = figures(capsys)
+    assert (f["chain_rounds"], f["readings"]) == (4, 6)
+    assert 0.80 <= f["taut_50ns"] <= 0.90
+    assert f["taut_2ns"] >= 0.05
