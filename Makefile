@@ -84,8 +84,8 @@ crossings: setup
 	done
 	$(PYTHON) scripts/crossings.py
 
-# the model bench with the chain read at the 17 INL intervals, outside CI
-# at tt and ff_hot (CI reads them at ss_cold): make inl-chain CORNER=tt
+# the model bench with the chain read at the 17 INL intervals and the
+# chain's own INL, outside CI: make inl-chain CORNER=ss_cold
 inl-chain: rtl layout model
 	mkdir -p build
 	DAPRSA_INL_CHAIN=1 signoff sim signoff/daprsa.toml model --corner $(CORNER) \

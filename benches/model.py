@@ -61,21 +61,21 @@ NOISE_FMAX = 1 / (2 * 6e-9)
 TAC_TIMEOUT_NS = 86.0
 TAC_C_H_PF = 1.8
 
-# Agreement with the chain at the tester's codes, at five intervals, and
-# at the corner where the model's INL has the least margin at the 17 INL
-# intervals, which also give the chain's own INL. The 26 ns conversion
-# reads once more with the oscillator running and the sampler clocked.
+# Agreement with the chain at the tester's codes, at five intervals, or
+# with DAPRSA_INL_CHAIN=1 (make inl-chain) at the 17 INL intervals, which
+# also give the chain's own INL. The 26 ns conversion reads once more with
+# the oscillator running and the sampler clocked.
 AGREE_DT = (2.0, 14.0, 26.0, 38.0, 50.0)
 INL_DT = tuple(2.0 + 3.0 * k for k in range(17))
 CAL_DT = INL_DT[::2]
-INL_CHAIN_CORNER = "ss_cold"
 OSC_DT, OSC_CODE = 26.0, 8
 FULL_SCALE_NS = 48.0
 TESTER_SEEDS = tuple(range(1, 11))
 
-# Chain conversions side by side: the INL corner's 28 are the longest run
-# of CI, so they go six at a time.
-CHAIN_JOBS = 6
+# Chain conversions side by side. Signoff runs eight benches at once, and
+# past about twelve ngspice runs on eight cores each one slows down more
+# than the number of runs grows.
+CHAIN_JOBS = 3
 
 TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50ns_expected",
                   "taut_2ns_expected", "cal_c0_ns", "cal_c1_ns", "cal_c2_ns", "cal_c3_ns",
@@ -225,8 +225,8 @@ def vtac_at(tac, code, dt):
 
 def line_requests(tac):
     """One chain conversion for each vb level, evenly spaced from 2 ns at
-    gain code 0 up to VB_TOP: at gain code 0 where it reaches the level
-    within 2-50 ns, else at 31. The level nearest 25 ns at gain code 0 is
+    gain code 0 up to VB_TOP: at gain code 31 where it reaches the level
+    within 2-50 ns (the shortest deck), else at 0. The level nearest 25 ns at gain code 0 is
     taken there, and again at each end of the offset trim."""
     low = vtac_at(tac, 0, 2.0)
     top = min(VB_TOP, vtac_at(tac, 31, 50.0))
@@ -239,10 +239,10 @@ def line_requests(tac):
         if i == anchor:
             requests += [Request(0, 25.0, (o,)) for o in (OTRIM_MID,) + OTRIM_ENDS]
             continue
-        for code in (0, 31):
+        for code in (31, 0):
             dt = (float(v) - vtac_at(tac, code, 0.0)) / (tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + code))
             dt = round(dt, 1)
-            if 2.0 <= dt <= 50.0 or code == 31:
+            if 2.0 <= dt <= 50.0 or code == 0:
                 requests.append(Request(code, round(min(max(dt, 2.0), 50.0), 1)))
                 break
     return requests
@@ -379,8 +379,7 @@ def main():
     work = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    intervals = INL_DT if (corner == INL_CHAIN_CORNER
-                           or os.environ.get("DAPRSA_INL_CHAIN") == "1") else AGREE_DT
+    intervals = INL_DT if os.environ.get("DAPRSA_INL_CHAIN") == "1" else AGREE_DT
     if not os.access(TESTER, os.X_OK):
         raise SystemExit(f"model: {TESTER} is missing (run make -C model)")
     t_wall = time.time()

@@ -44,8 +44,10 @@ HIGH_CODE, HIGH_RISES = 31, (0.22, 0.18)
 RETRIM_DT = 14.0
 GAIN_WALK = 4
 
-# Conversions side by side in each round; 4 in CI.
-JOBS = int(os.environ.get("TRANSFER_JOBS", "4"))
+# Conversions side by side in each round. Signoff already runs eight
+# transfer runs at once, and more ngspice runs than about twelve on eight
+# cores slow each other down more than they gain, so CI runs them in turn.
+JOBS = int(os.environ.get("TRANSFER_JOBS", "1"))
 
 # The TAC deck: vb(code, dt) from four conversions, no clocked lines.
 TAC_RUN = [(0, 5.0), (0, 45.0), (31, 5.0), (31, 30.0)]

@@ -140,9 +140,9 @@ returned to vref after an interval of up to 80 ns or a missing STOP. The
 datasheet gives the pins, registers and the tester's sequence.
 
 Other targets: `make convert-long` runs the typical conversion with 256
-samples (about two hours of one core); `make inl-chain CORNER=tt` reads
+samples (about two hours of one core); `make inl-chain CORNER=ss_cold` reads
 the whole chain at the 17 INL intervals at one corner and prints its own
-INL (CI does so at ss_cold); `make layout` draws the TAC and the buffer (GDS in
+INL (about an hour of CPU, outside CI); `make layout` draws the TAC and the buffer (GDS in
 `build/layout`); `make model` builds the model's tester and
 `make -C model run` runs it on a typed-in typical parameter file; `make
 plots` writes the datasheet's plots from a sign-off run; `make pair` runs
