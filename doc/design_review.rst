@@ -4,9 +4,11 @@ Design review findings
 Every finding of the plan's reviews, with what we did about it and the run
 that shows it. R1-R12 come from the review of the first plan, C1-C2 from a
 second reading of it, S1-S6 from the review of the first circuit that
-converted, and T1-T5 from the review of the plan as changed after that. A
-finding whose run has not shown its fix yet stands in ``signoff/pending``
-as ``review_<id>``. Figures are schematic unless the row says extracted;
+converted, T1-T5 from the review of the plan as changed after that, and V
+and W from the review of the complete macro and of the plan changed after
+it (the table holds those that this stage took on: V1-V5, V10, W1 and
+W5). A finding whose run has not shown its fix yet stands in
+``signoff/pending`` as ``review_<id>``. Figures are schematic unless the row says extracted;
 "CI" is the run of ``.ci/run`` named in the README.
 
 .. list-table::
@@ -203,3 +205,90 @@ as ``review_<id>``. Figures are schematic unless the row says extracted;
      - medium
      - The bound holds at 105 C only; the ss_cold time is recorded.
      - ``osc_mean_hot`` row; ``osc`` prints conv_us at ss_cold.
+   * - V1
+     - ``convert`` read 10/64 against 0.308, but the waveform held 39
+       ckdco edges in the counting window: the adc_bridge's unknown band
+       made Icarus count each slow edge twice.
+     - high
+     - Bridges with one threshold at mid-supply; ``convert`` counts ckdco's
+       rising edges between en_cnt and done, fails when they differ from
+       N_DCO, and prints the largest phase gap of the counted edges to
+       CK_IN.
+     - ``convert``: 64 edges for 64 samples, 21/64 against 0.309 at tt and
+       18/64 against 0.283 at ss_cold (development runs of 52559c6,
+       extracted; ff_hot in CI). ``make convert-long``: 79/256 = 0.3086
+       against 0.3086, within 2 Bernoulli sigmas of 0.029 T
+       (``doc/convert_long.md``).
+   * - V2
+     - Calibrating on one 2^14 conversion a point gave INL of 0.16-1.15 %
+       FS over 12 tester seeds.
+     - high
+     - The tester fits the cubic to N_Y/N_DCO readings with the sampling
+       noise in, each point the mean of K = 16 conversions (0.39 / 0.27 /
+       0.18 % FS worst over ten seeds at K = 8 / 16 / 32, typical file);
+       ``inl`` is the worst over ten fixed seeds.
+     - ``inl``: 0.268 % FS at tt, the worst of ten seeds (development run
+       of the model bench); the other corners in CI.
+   * - V3
+     - Neither ``inl`` nor ``agree`` saw the sampling path, and the
+       agreement limit is wider than the INL budget.
+     - high
+     - The chain's own INL at the tester's codes over the 17 intervals
+       (row ``inl_chain``, ``make inl-chain``), ``agree`` read over the same
+       17 there, and one 26 ns reading repeated with the oscillator running
+       and the sampler clocked.
+     - ``inl_chain``: built and tested, but out of CI for its CPU and not
+       yet run (pending ``daprsa:spec:inl_chain``); ``osc_shift_t`` -0.0015 T
+       at tt (development run).
+   * - V4
+     - The model's TAC was exactly linear in dt, fitted with up to 5 mV
+       accepted.
+     - medium
+     - vtac(dt) as a table at nine intervals and five codes around the
+       trimmed one (a spline in dt, straight in code); the lines as a
+       spline through nine vb levels.
+     - ``model`` prints the TAC's linearity residual at the trimmed code:
+       1.15 mV, 0.40 % FS at code 13, tt (development run).
+   * - V5
+     - The model took a period's code before the edge's update, started en
+       at a random phase, and read sigma 9-21 % over the Bernoulli limit.
+     - medium
+     - A dco deck shows the new code reaching the bank 0.31 ns after the
+       rising edge and setting the period that starts there (tt); the
+       model does so, and en starts on a CK_IN edge. The excess sigma comes
+       from the 17-bit LFSR, whose new bits tie codes about four edges
+       apart, not from periods near a multiple of T; no bank change keeps
+       every die under 0.0045 T, so none was made.
+     - ``model`` prints sigma over the Bernoulli limit and each period's
+       distance to a multiple of T: 1.02 at tt (development run); over the
+       whole LFSR period 0.96 / 1.09 / 1.17 at tt / ss_cold / ff_hot from
+       the schematic periods (``modelfit.sigma_ratio_lfsr``).
+   * - V10
+     - CI took 87 minutes of its 120.
+     - high
+     - 50 ps at the converged setting, one conversion a deck read when the
+       hold has settled, decks side by side, the transfer search in five
+       conversions. The lines' bias settle sets every chain reading, and
+       CI stays over 45 minutes and 300 CPU minutes.
+     - Not met: about 13 CPU hours estimated from the development runs;
+       ``.ci/run`` prints its wall and CPU time and writes
+       ``build/ci_cpu.md``; ``budget_ci_time`` in pending.
+   * - W1
+     - A die trimmed to a low gain code loses its 2 ns margin: the 25 ns
+       offset read holds the TAC's gain.
+     - high
+     - After the gain search, the offset again at the gain code found
+       towards 0.30 at 14 ns, then the gain within +-4 codes, in the
+       tester and in ``transfer`` (on its prediction there); every die case
+       prints x(2 ns) and needs >= 0.05.
+     - The model's die cases: x(2 ns) 0.115 / 0.149 / 0.153 at tt
+       (development run), every corner in CI;
+       ``tests/test_transfer_main.py`` (a die with a 1.3x TAC keeps its
+       2 ns point). ``transfer`` neither reads the neighbouring code nor
+       confirms the second pass on the chain (pending).
+   * - W5
+     - 17 chain readings a corner cost an hour of CPU.
+     - medium
+     - ``inl_chain`` as a make target (``make inl-chain CORNER=...``),
+       outside CI.
+     - Not run yet (pending ``daprsa:spec:inl_chain``).

@@ -42,8 +42,60 @@ flags from the first edges of `cka` and `ckb`, runs the oscillator for
 
 ## Results
 
-Figures are from one run of `.ci/run` on a clean clone of commit 7795123
-(2026-12-21, 8 cores, empty HOME). It passed: `signoff run` gave SIGNOFF
+The conversion on transistors now counts what it samples, the model is
+calibrated from counts as a tester would calibrate a die, and the chain
+readings were made cheaper. This stage's own run of `.ci/run` did not
+finish in the working session that made it (a development run on a clean
+clone was stopped after 30 minutes, when it was clear that sixteen and more
+ngspice runs at once slowed each to a fifth of a core; the benches now run
+fewer side by side), so the verdict of commit 3e79a19 and later is the one
+CI gives it. The figures below are from development runs of the committed
+benches at single corners, each named; "extracted" means the TAC and the
+buffer from their extracted layouts (Magic, capacitance only), the other
+blocks schematic.
+
+| figure | tt | ss_cold | source and run |
+|---|---|---|---|
+| convert: N_Y / N_DCO against tau/T, 64 samples, 25 ns | 21/64 = 0.328 against 0.309 | 18/64 = 0.281 against 0.283 | extracted; `convert` of 52559c6 |
+| convert: ckdco edges counted in the window | 64 | 64 | same runs |
+| convert: largest phase gap of the counted edges to CK_IN (T) | 0.077 | 0.086 | same runs |
+| convert: power of vdda during the conversion (mW) | 0.527 | (0.361) | same runs |
+| osc_kick: cktau's duty, oscillator on less before (T) | -0.0003 | -0.0003 | same runs |
+| long conversion, 256 samples | 79/256 = 0.3086 against 0.3086 | | extracted; `make convert-long`, `doc/convert_long.md` |
+| inl: worst of 10 tester seeds, calibration from counts, K = 16 (% FS) | 0.268 | | model; `model` at tt |
+| inl between the calibration points (% FS) | 0.268 | | same run |
+| model_agreement: 5 intervals at the tester's codes (T) | 0.0065 | | model against extracted chain; same run |
+| TAC linearity residual at the trimmed code (mV, % FS) | 1.15, 0.40 | | extracted; same run |
+| sigma_25ns (stretch) and its ratio to the Bernoulli limit | 0.00396 T, 1.02 | | model; same run |
+| tau/T with the oscillator running less without, 26 ns | -0.0015 | | extracted chain; same run |
+| die cases' x(2 ns): low gain code, offset +2.2 ns, -2.2 ns | 0.115, 0.149, 0.153 | | model; same run |
+
+The model run at tt trimmed to gain / offset codes 13 / 14, and so did the
+transfer bench's search on the chain (development runs of the flow with the
+second pass on the chain, which read 0.838 at 50 ns and 0.157 at 2 ns). The
+model's sigma ratio comes from the 17-bit LFSR, whose new bits tie codes
+about four edges apart: over the whole LFSR period it is 0.96 / 1.09 / 1.17
+at tt / ss_cold / ff_hot for this oscillator's periods, so sigma_25ns
+(stretch) stays near 0.0045 T at ff_hot. The edge numerics are in
+`doc/convergence.md`: at the benches' 50 ps, reltol 5e-4 and trtol 1 the
+largest move of a 2x tightening is 0.0015 T.
+
+CI time is over its budget. A whole-chain conversion costs about 250 ns of
+simulated time, 80 % of it the lines' bias settling after the hold, at
+1.0-1.5 CPU seconds a nanosecond, and the rows need about 110 of them (13
+transfer runs of five, three model runs of 16, three conversions of 1.5 us).
+From the development runs that is about 13 CPU hours, or about an hour and
+a half on 8 cores, against the 45-minute and 300-CPU-minute budget;
+`.ci/run` prints its wall and CPU time and writes `build/ci_cpu.md`, CPU
+minutes by bench and corner. A faster line bias is left to the lines'
+rework, which resizes the same devices for matching (`signoff/pending`,
+`budget_ci_time`).
+
+### The last complete CI run
+
+The figures below are from one run of `.ci/run` on a clean clone of commit
+7795123 (2026-12-21, 8 cores, empty HOME), before this stage changed the
+transfer, model and convert benches. It passed: `signoff run` gave SIGNOFF
 PASS on `signoff/buffer.toml` and `signoff/tac.toml` (the drawn blocks, DRC
 and LVS clean, the planted layout fault caught) and SIGNOFF OPEN on
 `signoff/daprsa.toml`, where 31 of 33 rows were met and the two that were

@@ -186,8 +186,11 @@ The sampler and the logic take the digital supply and are not included.
 
 ## Specification rows
 
-Every figure below comes from one run of `.ci/run` on a clean clone of
-commit 7795123 (2026-12-21): `signoff run signoff/daprsa.toml` and the
+The tables below come from one run of `.ci/run` on a clean clone of
+commit 7795123 (2026-12-21), before the transfer, model and convert benches
+were changed to count sampled edges, calibrate from counts and read each
+chain conversion in a deck of its own; the README gives those benches'
+figures from development runs of the later commits. The run was: `signoff run signoff/daprsa.toml` and the
 configurations of the drawn TAC and buffer. The source column says whether a
 figure is the schematic's, the extracted layout's (TAC and buffer drawn, the
 rest schematic), the model's, or the logic's. The 2 ns and 50 ns points are
@@ -229,9 +232,11 @@ The model's figures at each corner, from the same run:
 
 The oscillator's period jitter in the model is an estimate from `.noise`
 of its unit current (0.026-0.034 ns rms a period), because ngspice's devices
-are silent in transient. The model's TAC takes I_T as affine in the code;
-the trim DAC's binary groups sit up to 3.4 mV off that at ss_cold, which
-the model does not carry.
+are silent in transient. In the run above the model's TAC took I_T as
+affine in the code; it now carries vtac(dt) as a table at nine intervals
+and five codes around the trimmed one, so the trim DAC's groups and the
+ramp's curvature (1.15 mV, 0.40 % FS of residual from a straight line at
+code 13, tt) enter the model.
 
 ## Curves
 

@@ -274,6 +274,16 @@ from schematic runs (`signoff sim`) at the corner named.
   takes in the whole hold sequence after STOP (steering, then the switches),
   so the model uses the fitted figure. The tester keeps a nominal 8 ns only
   to choose where its gain search starts.
+- **sigma from consecutive runs.** 8 conversions of 2^14 samples use up the
+  17-bit LFSR's period, so 64 runs in a row hold only about 8 independent
+  code sequences and their sigma swung from 0.84 to 1.48 times the
+  Bernoulli limit with the LFSR's start (a Python copy of the logic). Fix:
+  `modelfit.sigma_ratio_lfsr` spreads 2048 starts over the whole period.
+- **Tester seeds too alike.** With only the oscillator's jitter stream
+  changed by `+seed`, two seeds' counts correlated at 0.59. Fix: each seed
+  also runs the LFSR that many edges before the trim.
+- **Icarus refused the tester's new functions.** It rejected function output
+  ports and whole-array assignment. Fix: input-only functions and loops.
 
 ## digital
 - **Icarus saw no power-up reset edge.** With `por_n` starting at 0 the
@@ -350,6 +360,17 @@ from schematic runs (`signoff sim`) at the corner named.
   0.00195 and 0.00192 T against the 0.002 T budget (convergence deck at
   tt, development run). Fix: none; the benches stay at 5e-4, whose
   largest move is 0.0015 T (`doc/convergence.md`).
+- **The high point stuck high on one mismatch sample.** Read 0.22 V above
+  the offset read (tau/T near 0.87 at gain code 31), cktau's duty on
+  mismatch sample 1 crept to 0.87 and then stopped falling (transfer bench,
+  development run of its first flow). Fix: a high point that is not clean
+  is read again 0.18 V above the offset read.
+- **Sixteen and more ngspice runs at once starved each other.** With signoff
+  running eight transfer runs and each reading two or three decks side by
+  side, every ngspice run got a fifth of a core and a chain conversion took
+  about 2.5 CPU seconds a nanosecond instead of 1.0-1.2 (development CI run
+  on a clean clone, stopped after 30 minutes). Fix: the transfer bench runs
+  its conversions in turn and the model bench three at a time.
 - **A 100 ps step saved no CPU.** The lines switch somewhere in every
   nanosecond, so the step is set by the edges, not by its bound; at 100 ps
   the readings wandered by +-0.003 T between windows (same runs). The
