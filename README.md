@@ -54,21 +54,21 @@ benches at single corners, each named; "extracted" means the TAC and the
 buffer from their extracted layouts (Magic, capacitance only), the other
 blocks schematic.
 
-| figure | tt | ss_cold | source and run |
-|---|---|---|---|
-| convert: N_Y / N_DCO against tau/T, 64 samples, 25 ns | 21/64 = 0.328 against 0.309 | 18/64 = 0.281 against 0.283 | extracted; `convert` of 52559c6 |
-| convert: ckdco edges counted in the window | 64 | 64 | same runs |
-| convert: largest phase gap of the counted edges to CK_IN (T) | 0.077 | 0.086 | same runs |
-| convert: power of vdda during the conversion (mW) | 0.527 | (0.361) | same runs |
-| osc_kick: cktau's duty, oscillator on less before (T) | -0.0003 | -0.0003 | same runs |
-| long conversion, 256 samples | 79/256 = 0.3086 against 0.3086 | | extracted; `make convert-long`, `doc/convert_long.md` |
-| inl: worst of 10 tester seeds, calibration from counts, K = 16 (% FS) | 0.268 | | model; `model` at tt |
-| inl between the calibration points (% FS) | 0.268 | | same run |
-| model_agreement: 5 intervals at the tester's codes (T) | 0.0065 | | model against extracted chain; same run |
-| TAC linearity residual at the trimmed code (mV, % FS) | 1.15, 0.40 | | extracted; same run |
-| sigma_25ns (stretch) and its ratio to the Bernoulli limit | 0.00396 T, 1.02 | | model; same run |
-| tau/T with the oscillator running less without, 26 ns | -0.0015 | | extracted chain; same run |
-| die cases' x(2 ns): low gain code, offset +2.2 ns, -2.2 ns | 0.115, 0.149, 0.153 | | model; same run |
+| figure | tt | ss_cold | ff_hot | source and run |
+|---|---|---|---|---|
+| convert: N_Y / N_DCO against tau/T, 64 samples, 25 ns | 21/64 = 0.328 against 0.309 | 18/64 = 0.281 against 0.283 | 19/64 = 0.297 against 0.328 | extracted; `convert` of 52559c6 |
+| convert: ckdco edges counted in the window | 64 | 64 | 64 | same runs |
+| convert: largest phase gap of the counted edges to CK_IN (T) | 0.077 | 0.086 | 0.065 | same runs |
+| convert: power of vdda during the conversion (mW) | 0.527 | (0.361) | (0.855) | same runs |
+| osc_kick: cktau's duty, oscillator on less before (T) | -0.0003 | -0.0003 | -0.0010 | same runs |
+| long conversion, 256 samples | 79/256 = 0.3086 against 0.3086 | | | extracted; `make convert-long`, `doc/convert_long.md` |
+| inl: worst of 10 tester seeds, calibration from counts, K = 16 (% FS) | 0.268 | | | model; `model` at tt |
+| inl between the calibration points (% FS) | 0.268 | | | same run |
+| model_agreement: 5 intervals at the tester's codes (T) | 0.0065 | | | model against extracted chain; same run |
+| TAC linearity residual at the trimmed code (mV, % FS) | 1.15, 0.40 | | | extracted; same run |
+| sigma_25ns (stretch) and its ratio to the Bernoulli limit | 0.00396 T, 1.02 | | | model; same run |
+| tau/T with the oscillator running less without, 26 ns | -0.0015 | | | extracted chain; same run |
+| die cases' x(2 ns): low gain code, offset +2.2 ns, -2.2 ns | 0.115, 0.149, 0.153 | | | model; same run |
 
 The model run at tt trimmed to gain / offset codes 13 / 14, and so did the
 transfer bench's search on the chain (development runs of the flow with the

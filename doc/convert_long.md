@@ -47,7 +47,7 @@ seconds (2 h 5 min on a shared machine) and ended when done rose at 4.63 us.
 The difference lies far inside 2 sigma. That it is this small is the luck
 of one draw: a conversion is one path of the LFSR and the oscillator, and
 its sigma is 0.029 T. The samples cover the clock period without a cluster.
-For N independent phases spread evenly over T, the largest gap is about
+For N independent phases drawn uniformly over T, the largest gap is about
 (ln N + 0.58)/N, which is 0.024 T for 256, and the run shows 0.022 T. The
 64-sample runs of `convert` show 0.077, 0.086 and 0.065 T at tt, ss_cold
 and ff_hot against 0.074 T, so we see no correlation of the samples with

@@ -339,6 +339,18 @@ from schematic runs (`signoff sim`) at the corner named.
 
 ## chain readings and CI time
 
+- **The convert bench counted edges that were not there.** Its adc_bridge
+  (in_low 0.7 V, in_high 0.9 V) passed UNKNOWN while an edge crossed the
+  band, and Icarus took 0-to-X and X-to-1 as two rising edges: 64 counts
+  from 39 real ckdco edges at tt. Fix: one threshold at mid-supply, and the
+  post script fails unless the waveform's edge count equals N_DCO.
+- **A hold window inside cktau's settling after the launch.** Launching
+  CK_IN 175 ns after STOP and reading the hold window 50-120 ns after the
+  launch gave osc_kick 0.0053 T (convert at tt, development run), because
+  cktau's width still settles about 100 ns after the launch. Fix: launch
+  80 ns after STOP, start the oscillator 200 ns later, and read the hold
+  window in the last 60 ns before en (-0.0003 T).
+
 - **A retrim read of the offset code was far from settled.** The transfer
   bench read the offset step, and the model bench the offset trim's ends,
   60 ns after switching `otrim` in the same conversion. The trim units'
