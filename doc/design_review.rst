@@ -214,9 +214,9 @@ W5). A finding whose run has not shown its fix yet stands in
        rising edges between en_cnt and done, fails when they differ from
        N_DCO, and prints the largest phase gap of the counted edges to
        CK_IN.
-     - ``convert``: 64 edges for 64 samples, 21/64 against 0.309 at tt and
-       18/64 against 0.283 at ss_cold (development runs of 52559c6,
-       extracted; ff_hot in CI). ``make convert-long``: 79/256 = 0.3086
+     - ``convert``: 64 edges for 64 samples at every corner, 21/64 against
+       0.309 at tt, 18/64 against 0.283 at ss_cold and 19/64 against 0.328
+       at ff_hot (development runs of 52559c6, extracted). ``make convert-long``: 79/256 = 0.3086
        against 0.3086, within 2 Bernoulli sigmas of 0.029 T
        (``doc/convert_long.md``).
    * - V2
