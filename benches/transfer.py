@@ -236,9 +236,19 @@ def main():
     predict = Prediction(vbfit, low, first.rise, (otrim - otrim_first) * step)
     code = walk(predict, code_first)
 
-    # verification: 50 and 2 ns at the codes found
+    # verification: 50 and 2 ns at the codes found. The second pass can
+    # lower the offset code and so ask for more gain: on one mismatch sample
+    # line A then dropped CK_IN at the 50 ns level (the lines' top-of-range
+    # margin), so a 50 ns reading that loses its edges is read again at the
+    # first pass's codes.
+    second_pass = 1
     (r50,), (r2,) = readings("verify", [Request(code, 50.0, (otrim,)),
                                         Request(code, 2.0, (otrim,))])
+    if not r50.clean and (code, otrim) != (code_first, otrim_first):
+        second_pass = 0
+        code, otrim, predict = code_first, otrim_first, first
+        (r50,), (r2,) = readings("first", [Request(code, 50.0, (otrim,)),
+                                           Request(code, 2.0, (otrim,))])
     if not r50.clean:
         raise SearchError(f"gain code {code}, offset code {otrim}: no clean 50 ns reading "
                           f"(tau/T {r50.taut}, {r50.missing} missing edges)")
@@ -253,6 +263,7 @@ def main():
     print(f"otrim_code = {otrim}")
     print(f"trim_first = {code_first}")
     print(f"otrim_first = {otrim_first}")
+    print(f"second_pass_kept = {second_pass}")
     print(f"taut_50ns = {r50.taut:.4f}")
     print(f"taut_50ns_neighbour_predicted = {predict(neighbour_code(predict, code), 50.0):.4f}")
     print(f"taut_2ns = {r2.taut:.4f}")

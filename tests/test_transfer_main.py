@@ -164,7 +164,7 @@ def test_second_pass_moves_the_offset_of_a_strong_tac(monkeypatch, tmp_path, cap
 
 
 def test_edge_loss_at_50ns_fails(monkeypatch, tmp_path):
-    fake(monkeypatch, tmp_path, lose=("verify",))
+    fake(monkeypatch, tmp_path, lose=("verify", "first"))
     with pytest.raises(SearchError) as exc:
         transfer.main()
     assert "no clean 50 ns reading" in str(exc.value)
@@ -257,3 +257,16 @@ def test_high_point_read_again_lower_when_it_wraps(monkeypatch, tmp_path, capsys
     assert (f["chain_rounds"], f["readings"]) == (4, 6)
     assert 0.80 <= f["taut_50ns"] <= 0.90
     assert f["taut_2ns"] >= 0.05
+
+
+def test_first_pass_codes_read_when_the_second_pass_loses_edges(monkeypatch, tmp_path, capsys):
+    # the second pass's codes (17 / 10) lose cktau's edges at 50 ns; the
+    # bench reads 50 and 2 ns again at the first pass's codes (16 / 11)
+    fake(monkeypatch, tmp_path, lose=("verify",))
+    transfer.main()
+    f = figures(capsys)
+    assert f["second_pass_kept"] == 0
+    assert (f["otrim_code"], f["trim_code"]) == (16, 11)
+    assert f["taut_50ns"] == pytest.approx(tau_true(11, 50.0, 16), abs=1e-3)
+    assert f["taut_2ns"] == pytest.approx(tau_true(11, 2.0, 16), abs=1e-3)
+    assert (f["chain_rounds"], f["readings"]) == (4, 7)
