@@ -239,12 +239,13 @@ def main():
     # verification: 50 and 2 ns at the codes found. The second pass can
     # lower the offset code and so ask for more gain: on one mismatch sample
     # line A then dropped CK_IN at the 50 ns level (the lines' top-of-range
-    # margin), so a 50 ns reading that loses its edges is read again at the
-    # first pass's codes.
+    # margin), so readings that lose their edges or wrap are read again at
+    # the first pass's codes.
     second_pass = 1
     (r50,), (r2,) = readings("verify", [Request(code, 50.0, (otrim,)),
                                         Request(code, 2.0, (otrim,))])
-    if not r50.clean and (code, otrim) != (code_first, otrim_first):
+    usable = r50.clean and r2.clean and r2.taut < r50.taut
+    if not usable and (code, otrim) != (code_first, otrim_first):
         second_pass = 0
         code, otrim, predict = code_first, otrim_first, first
         (r50,), (r2,) = readings("first", [Request(code, 50.0, (otrim,)),

@@ -172,7 +172,8 @@ def test_edge_loss_at_50ns_fails(monkeypatch, tmp_path):
 
 def test_wrapped_2ns_fails(monkeypatch, tmp_path):
     # 0.2 T down at 2 ns only: 0.13 wraps to about 0.93, which looks clean
-    fake(monkeypatch, tmp_path, shift={"verify": lambda r: -0.2 if r.dt == 2.0 else 0.0})
+    wrap = lambda r: -0.2 if r.dt == 2.0 else 0.0  # noqa: E731
+    fake(monkeypatch, tmp_path, shift={"verify": wrap, "first": wrap})
     with pytest.raises(SearchError) as exc:
         transfer.main()
     assert "wrapped" in str(exc.value)
@@ -270,3 +271,12 @@ def test_first_pass_codes_read_when_the_second_pass_loses_edges(monkeypatch, tmp
     assert f["taut_50ns"] == pytest.approx(tau_true(11, 50.0, 16), abs=1e-3)
     assert f["taut_2ns"] == pytest.approx(tau_true(11, 2.0, 16), abs=1e-3)
     assert (f["chain_rounds"], f["readings"]) == (4, 7)
+
+
+def test_first_pass_codes_read_when_the_second_pass_wraps_at_2ns(monkeypatch, tmp_path, capsys):
+    fake(monkeypatch, tmp_path, shift={"verify": lambda r: -0.2 if r.dt == 2.0 else 0.0})
+    transfer.main()
+    f = figures(capsys)
+    assert f["second_pass_kept"] == 0
+    assert (f["otrim_code"], f["trim_code"]) == (16, 11)
+    assert f["taut_2ns"] == pytest.approx(tau_true(11, 2.0, 16), abs=1e-3)
