@@ -35,9 +35,9 @@ TABLE_CODES = (-4, -2, 0, 2, 4)
 
 # Calibration: each of the nine points the mean of CAL_K conversions of
 # 2^14. Over ten seeds at the typical file the worst INL was 0.39 / 0.27 /
-# 0.18 % FS at K = 8 / 16 / 32; 16 leaves half the limit for the corners and
-# the TAC's curvature, at 42 ms of test time a die.
-CAL_K = 16
+# 0.18 % FS at K = 8 / 16 / 32; at ss_cold K = 16 left one seed at 0.44 %
+# FS (the others 0.13-0.27), so K is 32, at 78 ms of test time a die.
+CAL_K = 32
 
 # The line pair as the chain sees it: one chain conversion for each of nine
 # vb levels from 2 ns at gain code 0 up to VB_TOP (at typical line A starts

@@ -224,11 +224,12 @@ W5). A finding whose run has not shown its fix yet stands in
        FS over 12 tester seeds.
      - high
      - The tester fits the cubic to N_Y/N_DCO readings with the sampling
-       noise in, each point the mean of K = 16 conversions (0.39 / 0.27 /
+       noise in, each point the mean of K = 32 conversions (0.39 / 0.27 /
        0.18 % FS worst over ten seeds at K = 8 / 16 / 32, typical file);
        ``inl`` is the worst over ten fixed seeds.
-     - ``inl``: 0.268 % FS at tt, the worst of ten seeds (development run
-       of the model bench); the other corners in CI.
+     - ``inl`` at K = 16: 0.268 % FS at tt and 0.440 at ss_cold, the worst
+       of ten seeds (development runs of the model bench), which set K to
+       32; every corner at K = 32 in CI.
    * - V3
      - Neither ``inl`` nor ``agree`` saw the sampling path, and the
        agreement limit is wider than the INL budget.

@@ -62,7 +62,7 @@ blocks schematic.
 | convert: power of vdda during the conversion (mW) | 0.527 | (0.361) | (0.855) | same runs |
 | osc_kick: cktau's duty, oscillator on less before (T) | -0.0003 | -0.0003 | -0.0010 | same runs |
 | long conversion, 256 samples | 79/256 = 0.3086 against 0.3086 | | | extracted; `make convert-long`, `doc/convert_long.md` |
-| inl: worst of 10 tester seeds, calibration from counts, K = 16 (% FS) | 0.268 | | | model; `model` at tt |
+| inl: worst of 10 tester seeds, calibration from counts, K = 16 (% FS) | 0.268 | 0.440 | | model; `model` at tt, `make inl-chain` at ss_cold (K is 32 since) |
 | inl between the calibration points (% FS) | 0.268 | | | same run |
 | model_agreement: 5 intervals at the tester's codes (T) | 0.0065 | | | model against extracted chain; same run |
 | TAC linearity residual at the trimmed code (mV, % FS) | 1.15, 0.40 | | | extracted; same run |
@@ -186,7 +186,7 @@ of line B (`otrim0..4`, mid-code 16) so that a 25 ns interval at gain code 0
 reads tau/T = 0.30, then the TAC's gain (`trim0..4`) so that 50 ns reads
 0.85, then the offset again at that gain code so that 14 ns reads 0.30, and
 the gain again within 4 codes. A cubic through nine calibration intervals,
-each the mean of 16 conversions of 2^14 samples, then turns N_Y/N_DCO into
+each the mean of 32 conversions of 2^14 samples, then turns N_Y/N_DCO into
 dt. START must come at least 200 ns after `arm` rises, so that vb has
 returned to vref after an interval of up to 80 ns or a missing STOP. The
 datasheet gives the pins, registers and the tester's sequence.

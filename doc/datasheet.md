@@ -77,14 +77,15 @@ Each die is trimmed and calibrated once, from pins and counts only:
 4. Gain again: the codes within 4 of the gain code are read at 50 ns, one at
    a time, and the one nearest 0.85 below a wrap is kept.
 5. Calibration: nine intervals evenly spaced from 2 to 50 ns, each read as
-   the mean N_Y/N_DCO of K = 16 conversions of 2^14 samples, and a
+   the mean N_Y/N_DCO of K = 32 conversions of 2^14 samples, and a
    least-squares cubic from x to dt. Its four coefficients are written to the
    coefficient registers. One conversion a point is not enough: its sigma of
    about 0.0039 T is 0.6 % FS after the trimmed slope, and the cubic carries
-   it into every reading. With K = 16 the model's worst INL over ten tester
-   seeds was 0.27 % FS at the typical parameter file (0.39 % at K = 8,
-   0.18 % at K = 32). The calibration takes 9 x 16 conversions, about 40 ms
-   of tester time a die, and the whole sequence about 42 ms at typical.
+   it into every reading. The model's worst INL over ten tester seeds at the
+   typical parameter file was 0.39 / 0.27 / 0.18 % FS at K = 8 / 16 / 32,
+   and at ss_cold K = 16 left one seed of ten at 0.44 % FS, so K is 32. The
+   calibration takes 9 x 32 conversions, about 75 ms of tester time a die,
+   and the whole sequence about 78 ms at typical.
 
 ## Pins
 
