@@ -238,9 +238,10 @@ W5). A finding whose run has not shown its fix yet stands in
        (row ``inl_chain``, ``make inl-chain``), ``agree`` read over the same
        17 there, and one 26 ns reading repeated with the oscillator running
        and the sampler clocked.
-     - ``inl_chain``: built and tested, but out of CI for its CPU and not
-       yet run (pending ``daprsa:spec:inl_chain``); ``osc_shift_t`` -0.0015 T
-       at tt (development run).
+     - ``inl_chain`` 0.269 % FS at ss_cold with ``agree`` 0.0129 T over the
+       same 17 intervals (``make inl-chain``, ``doc/inl_chain.md``); out of
+       CI for its CPU, tt and ff_hot not run (pending);
+       ``osc_shift_t`` -0.0015 T at tt, +0.0008 T at ss_cold.
    * - V4
      - The model's TAC was exactly linear in dt, fitted with up to 5 mV
        accepted.
@@ -292,4 +293,5 @@ W5). A finding whose run has not shown its fix yet stands in
      - medium
      - ``inl_chain`` as a make target (``make inl-chain CORNER=...``),
        outside CI.
-     - Not run yet (pending ``daprsa:spec:inl_chain``).
+     - ``make inl-chain CORNER=ss_cold``: 10352 CPU seconds for 28 chain
+       conversions (``doc/inl_chain.md``).

@@ -67,7 +67,9 @@ blocks schematic.
 | model_agreement: 5 intervals at the tester's codes (T) | 0.0065 | | | model against extracted chain; same run |
 | TAC linearity residual at the trimmed code (mV, % FS) | 1.15, 0.40 | | | extracted; same run |
 | sigma_25ns (stretch) and its ratio to the Bernoulli limit | 0.00396 T, 1.02 | | | model; same run |
-| tau/T with the oscillator running less without, 26 ns | -0.0015 | | | extracted chain; same run |
+| inl_chain: the chain's own INL over the 17 intervals (% FS) | | 0.269 | | extracted; `make inl-chain`, `doc/inl_chain.md` |
+| model_agreement over the same 17 intervals (T) | | 0.0129 | | same run |
+| tau/T with the oscillator running less without, 26 ns | -0.0015 | 0.0008 | | extracted chain; same run |
 | die cases' x(2 ns): low gain code, offset +2.2 ns, -2.2 ns | 0.115, 0.149, 0.153 | | | model; same run |
 
 The model run at tt trimmed to gain / offset codes 13 / 14, and so did the
