@@ -1,94 +1,170 @@
 #!/usr/bin/env python3
-"""transfer: the two-pass offset and gain trim and tau/T at 2 and 50 ns, on the whole chain."""
+"""transfer: the offset and gain trim search and tau/T at 2 and 50 ns, on transistors."""
 
 import os
+import re
 import resource
+import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+ROOT = os.path.dirname(HERE)
 
-import chain  # noqa: E402
-from chain import OTRIM_MID, RELTOL, Request, driver, env, run, supplies  # noqa: E402
-from trimsearch import (NCODES, TARGET, SearchError, VbFit, offset_code,  # noqa: E402
+from trimsearch import (TARGET, SearchError, VbFit, offset_code,  # noqa: E402
                         sar_search)
-from waveform import MeasureError, read_wrdata  # noqa: E402
+from waveform import MeasureError, duty_whole_periods, read_wrdata  # noqa: E402
 
-# First pass: the offset read at gain code 0 and 25 ns (tau/T near 0.3,
-# clear of both wraps for a die offset of +-0.22 T), with the same
-# conversion at offset code 31 beside it for the step. A retrim of 15 codes
-# inside one conversion would wait longer than a new conversion settles.
-# Then a high point at gain code 31, its interval chosen on the TAC deck's
-# fit for vb 0.22 V above the offset read (about vb at 50 ns after trim),
-# read at the first offset code because the offset trim's step is not
-# constant over its range. One mismatch sample lost cktau's edges there
-# (tau/T crept past 0.87 and stuck high), so a high point that is not clean
-# is read again 0.18 V above.
-OFFSET_DT = 25.0
-OFFSET_TARGET = 0.30
-STEP_CODE = 31
-HIGH_CODE, HIGH_RISES = 31, (0.22, 0.18)
+T_CK = 10e-9
+VREF = 0.2
+OTRIM_MID = 16
+TOP = os.path.join(ROOT, "cells", "daprsa.spice")
 
-# Second pass: the 25 ns read at gain code 0 also holds the TAC gain's
-# share of tau/T, so a die with a strong TAC trims to a low gain code and
-# loses its low end. The offset is set again on the prediction so that the
-# gain code found reads 0.30 at 14 ns: a straight transfer through that
-# point and 0.85 at 50 ns reads 0.117 at 2 ns, a convex one more. Then the
-# gain code is moved within GAIN_WALK codes on the corrected prediction.
-# The prediction carries this die's own TAC gain from the TAC deck, so the
-# pass needs no chain conversion of its own; each one costs about four CPU
-# minutes, and so does a reading of the neighbouring gain code, which is
-# left out for the same reason.
-RETRIM_DT = 14.0
-GAIN_WALK = 4
+# Edge numerics of doc/convergence.md: tightening any one of the three by
+# 2x moves a reading by < 0.002 T. The line run only predicts the codes, so
+# it takes twice the step, which moves it by well under a gain code's 0.02 T.
+MAX_STEP = 25e-12
+RELTOL = 5e-4
+TRTOL = 1
+LINE_RUN_STEP = 50e-12
 
-# Conversions side by side in each round. Signoff already runs eight
-# transfer runs at once, and more ngspice runs than about twelve on eight
-# cores slow each other down more than they gain, so CI runs them in turn.
-JOBS = int(os.environ.get("TRANSFER_JOBS", "1"))
+# Arm, START, STOP, then the hold: the buffer settles and line A refills
+# with edges delayed at the held control before cktau is read. The lines'
+# bias settles to 0.1 % about 160 ns after a control step, so a verified
+# reading waits 180 ns; the line run, which only predicts, waits 150 ns.
+T_START = 40e-9
+T_SETTLE = 180e-9
+LINE_RUN_SETTLE = 150e-9
+T_RETRIM = 60e-9
+T_READ = 40e-9
+
+# The line run, in two chain decks: first the offset read at gain code 0 and
+# 25 ns (tau/T near 0.3, clear of both wraps for a die offset of +-0.22 T)
+# and the same conversion at offset code 31 for the step; then, at the
+# chosen offset code, a high-vb point at gain code 31, its interval chosen
+# on the TAC deck's fit for vb 0.22 V above the offset read (tau/T near
+# 0.75). The offset trim is not linear (its step shrinks as the code
+# rises), so the high point is read at the chosen offset code, not
+# corrected from another.
+OFFSET_READ = (0, 25.0, OTRIM_MID)
+STEP_READ = (0, 25.0, 31)
+HIGH_CODE, HIGH_RISE = 31, 0.22
+OFFSET_TARGET = 0.30     # tau/T at gain code 0 and 25 ns
+WINDOW = (0.80, 0.90)    # taut_50ns
+MAX_ROUNDS = 2
 
 # The TAC deck: vb(code, dt) from four conversions, no clocked lines.
 TAC_RUN = [(0, 5.0), (0, 45.0), (31, 5.0), (31, 30.0)]
 TAC_STEP = 1e-9
-TAC_START = 40e-9
-TAC_SETTLE = 180e-9
-TAC_READ = 40e-9
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
 
 
-# ------------------------------------------------------------- TAC deck ---
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"transfer: {name} is not set (run under signoff)")
+    return value
 
-def schedule(conversions):
-    """(t0, t_stop, [(t_switch, t_read_from, t_read_to)]) of successive
-    conversions [(gain, dt_ns, (otrim,))], and the end time."""
+
+# ---------------------------------------------------------------- decks ---
+
+def driver(name, events, vdd, cell="sky130_fd_sc_hd__inv_2"):
+    """A digital input: a PWL with 100 ps edges into a kit inverter whose
+    output `name` takes the levels in events [(time_s, 0/1)]."""
+    points = []
+    previous = None
+    for t, level in events:
+        source = vdd * (1 - level)
+        if previous is None:
+            points += ["0", f"{source:.4g}"]
+        elif source != previous:
+            points += [f"{t:.4e}", f"{previous:.4g}", f"{t + 100e-12:.4e}", f"{source:.4g}"]
+        previous = source
+    return (f"v{name}_s {name}_s 0 pwl({' '.join(points)})\n"
+            f"xd{name} {name}_s 0 0 vccd vccd {name} {cell}\n")
+
+
+def schedule(conversions, settle=None):
+    """Times of successive conversions [(gain, dt_ns, otrims)]: for each,
+    (t0, t_stop, [(t_switch, t_read_from, t_read_to) for each offset code])."""
+    settle = T_SETTLE if settle is None else settle
     marks, t0 = [], 0.0
-    for _, dt, _ in conversions:
-        t_stop = t0 + TAC_START + dt * 1e-9
-        t_from = t_stop + TAC_SETTLE
-        reads = [(t0 + 2e-9, t_from, t_from + TAC_READ)]
+    for _, dt, otrims in conversions:
+        t_stop = t0 + T_START + dt * 1e-9
+        t_switch, wait, reads = t0 + 2e-9, t_stop + settle - t0 - 2e-9, []
+        for _ in otrims:
+            t_from = t_switch + wait
+            reads.append((t_switch, t_from, t_from + T_READ))
+            t_switch, wait = t_from + T_READ, T_RETRIM
         marks.append((t0, t_stop, reads))
-        t0 = t_from + TAC_READ
+        t0 = reads[-1][2]
     return marks, t0
 
 
-def stimulus(conversions, vdd):
+def stimulus(conversions, vdd, settle=None):
     """arm, START, STOP, gain and offset trim drivers for the conversions."""
-    marks, t_end = schedule(conversions)
+    marks, t_end = schedule(conversions, settle)
     arm, start, stop = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)]
     gain = [[(0.0, (conversions[0][0] >> b) & 1)] for b in range(5)]
     offset = [[(0.0, (conversions[0][2][0] >> b) & 1)] for b in range(5)]
-    for (code, dt, (otrim,)), (t0, t_stop, reads) in zip(conversions, marks):
+    for (code, dt, otrims), (t0, t_stop, reads) in zip(conversions, marks):
         for b in range(5):
             gain[b].append((t0 + 2e-9, (code >> b) & 1))
-            offset[b].append((reads[0][0], (otrim >> b) & 1))
+            for otrim, (t_switch, _, _) in zip(otrims, reads):
+                offset[b].append((t_switch, (otrim >> b) & 1))
         arm += [(t0 + 8e-9, 1), (t0 + 28e-9, 0)]
-        start += [(t0 + TAC_START, 1), (t0 + TAC_START + 10e-9, 0)]
+        start += [(t0 + T_START, 1), (t0 + T_START + 10e-9, 0)]
         stop += [(t_stop, 1), (t_stop + 10e-9, 0)]
     text = driver("arm", arm, vdd) + driver("start", start, vdd) + driver("stop", stop, vdd)
     for b in range(5):
         text += driver(f"trim{b}", gain[b], vdd) + driver(f"otrim{b}", offset[b], vdd)
     return text, marks, t_end
+
+
+def supplies(vdd):
+    """vdda for the blocks alone, the drivers' own supply, iref and vref."""
+    return (f"vdd vdda 0 {vdd}\nvdd_d vccd 0 {vdd}\nvdd_i vddi 0 {vdd}\n"
+            f"iref vddi iref 10u\nvref_s vref_s 0 {VREF}\nrref vref_s vref 1k\n")
+
+
+def deck_chain(header, netlist, vdd, conversions, step=MAX_STEP, reltol=RELTOL, trtol=TRTOL,
+               settle=None, probes=("cktau", "vb")):
+    """The whole analog macro with CK_IN running, one conversion after the
+    other; the oscillator is off, the sampler's input is cktau's load."""
+    stim, marks, t_end = stimulus(conversions, vdd, settle)
+    saved = " ".join(f"v({p})" for p in probes)
+    return f"""transfer: whole analog chain
+.include {header}
+.include {netlist}
+.include {TOP}
+.option klu reltol={reltol} trtol={trtol}
+{supplies(vdd)}{stim}
+vck_s ck_s 0 pulse({vdd} 0 0 100p 100p {T_CK / 2 - 100e-12:.4e} {T_CK:.4e})
+xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
+xdck_b ck_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
+ven en 0 0
+vc0 c0 0 0
+xdut start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1 otrim2 otrim3 otrim4
++ ck_a ck_b en c0 c0 c0 c0 iref vref cktau ckdco cka ckb vtac vb vdda 0 daprsa
+xfa cka 0 0 vccd vccd fa sky130_fd_sc_hd__inv_1
+xfb ckb 0 0 vccd vccd fb sky130_fd_sc_hd__inv_1
+xsmp 0 cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
+.tran {step:.4e} {t_end:.4e} 0 {step:.4e}
+.control
+set num_threads=1
+save {saved}
+run
+wrdata chain_wave.txt {saved}
+.endc
+.end
+""", marks
 
 
 def deck_tac(header, netlist, vdd, points=TAC_RUN, probes=("vb",),
@@ -134,151 +210,160 @@ def read_tac(workdir, conversions, marks):
     return points
 
 
-# --------------------------------------------------------------- search ---
+# ---------------------------------------------------------------- runs ----
+
+def run(deck, workdir, name):
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    with open(os.path.join(workdir, f"{name}.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    bad = re.search(r"^\s*(Error|error):.*$", p.stdout + p.stderr, re.M)
+    if p.returncode != 0 or bad or "simulation(s) aborted" in p.stdout:
+        raise SystemExit(f"transfer: ngspice failed in {name} (see {workdir}/{name}.log): "
+                         f"{bad.group(0) if bad else p.returncode}")
+
+
+class Reading:
+    """tau/T and vb of one conversion at one offset code, over whole clock periods."""
+
+    def __init__(self, key, taut, vb, missing):
+        self.code, self.dt, self.otrim = key
+        self.taut, self.vb, self.missing = taut, vb, missing
+
+    @property
+    def key(self):
+        return (self.code, self.dt, self.otrim)
+
+    @property
+    def clean(self):
+        return self.taut is not None and self.missing == 0 and 0.02 < self.taut < 0.98
+
+
+def read_chain(workdir, conversions, marks, vdd):
+    """Every reading of one chain run, in order."""
+    t, (cktau, vb) = read_wrdata(os.path.join(workdir, "chain_wave.txt"), 2)
+    readings = []
+    for (code, dt, otrims), (_, _, reads) in zip(conversions, marks):
+        for otrim, (_, t_from, t_to) in zip(otrims, reads):
+            try:
+                duty, _, missing = duty_whole_periods(t, cktau, vdd / 2, t_from, t_to,
+                                                      period=T_CK)
+            except MeasureError:
+                duty, missing = None, 99
+            window = (t >= t_from) & (t <= t_to)
+            if not window.any():
+                raise MeasureError(f"no samples in the read window at {t_from:.4g} s")
+            readings.append(Reading((code, dt, otrim), duty, float(vb[window].mean()), missing))
+    return readings
+
+
+def chain(header, netlist, vdd, conversions, work, name, step=MAX_STEP, settle=None):
+    """Run one chain deck and read every conversion in it."""
+    deck, marks = deck_chain(header, netlist, vdd, conversions, step=step, settle=settle)
+    run(deck, os.path.join(work, name), name)
+    return read_chain(os.path.join(work, name), conversions, marks, vdd)
+
 
 def check(readings, what):
     for r in readings:
         if not r.clean:
-            raise SearchError(f"{what}: cktau wrapped or lost edges at gain {r.code}, {r.dt} ns, "
+            raise SearchError(f"{what}: no clean reading at gain {r.code}, {r.dt} ns, "
                               f"otrim {r.otrim} (tau/T {r.taut}, {r.missing} missing edges)")
 
 
-def choose_offset(base, top):
-    """First-pass offset code and tau/T's rise per offset code from the
-    offset read at mid-code and the step read at STEP_CODE."""
-    check([base, top], "offset read")
-    step = (top.taut - base.taut) / (top.otrim - base.otrim)
+def choose_offset(first):
+    """Offset code and the step per code from the first line-run deck."""
+    check(first, "line run")
+    by_key = {r.key: r for r in first}
+    base, high = by_key[OFFSET_READ], by_key[STEP_READ]
+    step = (high.taut - base.taut) / (STEP_READ[2] - OFFSET_READ[2])
     if step <= 0:
         raise SearchError(f"tau/T does not rise with the offset code (step {step:.4f} T)")
-    return offset_code(base.taut, step, OFFSET_TARGET, OTRIM_MID), step
+    return offset_code(base.taut, step, OFFSET_TARGET, OTRIM_MID), step, base
 
 
-def slope(low, high):
-    """tau/T's rise per volt of vb between two (vb, tau/T) readings."""
-    if not high[0] > low[0] + 0.05:
-        raise SearchError(f"the high point's vb {high[0]:.3f} V is not above the low "
-                          f"point's {low[0]:.3f} V")
-    rise = (high[1] - low[1]) / (high[0] - low[0])
-    if rise <= 0:
+def choose_gain(vbfit, base, high, otrim, step):
+    """Gain code and the predictor at offset code otrim: tau/T is taken as
+    straight in vb between the offset read, moved to otrim by the step,
+    and the high point read at otrim."""
+    check([high], "line run")
+    low = (base.vb, base.taut + (otrim - OTRIM_MID) * step)
+    if not high.vb > low[0] + 0.05:
+        raise SearchError(f"the high point's vb {high.vb:.3f} V is not above the offset "
+                          f"read's {low[0]:.3f} V")
+    slope = (high.taut - low[1]) / (high.vb - low[0])
+    if slope <= 0:
         raise SearchError("tau/T does not rise with vb")
-    return rise
 
+    def predict(code, dt):
+        return low[1] + slope * (vbfit(code, dt) - low[0])
 
-class Prediction:
-    """tau/T straight in vb from a (vb, tau/T) reading at the given slope,
-    moved by shift to another offset code; vb(code, dt) from the TAC
-    deck's fit."""
+    return sar_search(lambda c: predict(c, 50.0), TARGET), predict
 
-    def __init__(self, vbfit, low, rise, shift=0.0):
-        self.vbfit, self.low, self.rise, self.shift = vbfit, low, rise, shift
-
-    def __call__(self, code, dt):
-        return self.low[1] + self.shift + self.rise * (self.vbfit(code, dt) - self.low[0])
-
-
-def neighbour_code(predict, code):
-    """The next code on the other side of TARGET by the prediction."""
-    other = code + 1 if predict(code, 50.0) <= TARGET else code - 1
-    return other if 0 <= other < NCODES else 2 * code - other
-
-
-def walk(predict, first):
-    """The code nearest TARGET at 50 ns within GAIN_WALK codes of first."""
-    codes = range(max(first - GAIN_WALK, 0), min(first + GAIN_WALK, NCODES - 1) + 1)
-    return min(codes, key=lambda c: abs(predict(c, 50.0) - TARGET))
-
-
-# ----------------------------------------------------------------- main ---
 
 def main():
-    began = time.time()
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     work = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
-    rounds, conversions, every = 0, 0, []
 
-    def readings(name, requests, jobs=JOBS):
-        nonlocal rounds, conversions
-        out = chain.readings(header, netlist, vdd, work, name, requests, jobs=jobs)
-        rounds, conversions = rounds + 1, conversions + len(requests)
-        every.extend(r for group in out for r in group)
-        return out
-
-    # vb against code and interval, beside the offset and step reads when
-    # there is room for more than one deck
+    # vb against code and interval, beside the first line-run deck
     tac_deck, tac_conversions, tac_marks = deck_tac(header, netlist, vdd)
-    with ThreadPoolExecutor(1) as pool:
+    first_run = [(OFFSET_READ[0], OFFSET_READ[1], (OFFSET_READ[2],)),
+                 (STEP_READ[0], STEP_READ[1], (STEP_READ[2],))]
+    with ThreadPoolExecutor(2) as pool:
         tac_job = pool.submit(run, tac_deck, os.path.join(work, "tac"), "tac")
-        if JOBS == 1:
-            tac_job.result()
-        (base,), (step_read,) = readings("offset", [Request(0, OFFSET_DT, (OTRIM_MID,)),
-                                                    Request(0, OFFSET_DT, (STEP_CODE,))],
-                                         jobs=max(1, JOBS - 1))
+        first = chain(header, netlist, vdd, first_run, work, "line_run1",
+                      step=LINE_RUN_STEP, settle=LINE_RUN_SETTLE)
         tac_job.result()
     vbfit = VbFit(read_tac(os.path.join(work, "tac"), tac_conversions, tac_marks))
-    otrim_first, step = choose_offset(base, step_read)
+    otrim, step, base = choose_offset(first)
 
-    # high point at the first offset code, then the first gain code
-    for rise_v in HIGH_RISES:
-        dt_high = (base.vb + rise_v - vbfit(HIGH_CODE, 0.0)) / vbfit.gain(HIGH_CODE)
-        dt_high = round(min(max(dt_high, 2.0), 50.0), 1)
-        (high,), = readings("high", [Request(HIGH_CODE, dt_high, (otrim_first,))])
-        if high.clean:
+    dt_high = (base.vb + HIGH_RISE - vbfit(HIGH_CODE, 0.0)) / vbfit.gain(HIGH_CODE)
+    dt_high = round(min(max(dt_high, 2.0), 50.0), 1)
+    high, = chain(header, netlist, vdd, [(HIGH_CODE, dt_high, (otrim,))], work,
+                  "line_run2", step=LINE_RUN_STEP, settle=LINE_RUN_SETTLE)
+    code, predict = choose_gain(vbfit, base, high, otrim, step)
+    offset_read = base.taut
+    vb_err = max(abs(r.vb - vbfit(r.code, r.dt)) for r in first + [high])
+
+    # verification on the chain: the chosen codes at 50 and 2 ns; one more
+    # round only when 50 ns misses the window, on the prediction moved by
+    # the gap just read
+    gap = 0.0
+    for rounds in range(1, MAX_ROUNDS + 1):
+        # 2 ns first: vb then steps up from vref only a little
+        r2, r50 = chain(header, netlist, vdd, [(code, 2.0, (otrim,)), (code, 50.0, (otrim,))],
+                        work, f"verify{rounds}")
+        if not (r50.clean and r2.clean):
+            raise SystemExit(f"transfer: gain code {code}, otrim {otrim}: cktau wrapped or "
+                             f"lost edges (50 ns: {r50.taut}, 2 ns: {r2.taut})")
+        gap = r50.taut - predict(code, 50.0)
+        if WINDOW[0] <= r50.taut <= WINDOW[1] or rounds == MAX_ROUNDS:
             break
-    check([high], "high point")
-    low = (base.vb, base.taut + (otrim_first - OTRIM_MID) * step)
-    first = Prediction(vbfit, low, slope(low, (high.vb, high.taut)))
-    code_first = sar_search(lambda c: first(c, 50.0), TARGET)
+        moved = sar_search(lambda c: predict(c, 50.0) + gap, TARGET)
+        if moved == code:
+            break
+        code = moved
 
-    # second pass on the prediction: the offset at 14 ns and the first
-    # gain code, then the gain within GAIN_WALK codes
-    otrim = offset_code(first(code_first, RETRIM_DT), step, OFFSET_TARGET, otrim_first)
-    predict = Prediction(vbfit, low, first.rise, (otrim - otrim_first) * step)
-    code = walk(predict, code_first)
-
-    # verification: 50 and 2 ns at the codes found. The second pass can
-    # lower the offset code and so ask for more gain: on one mismatch sample
-    # line A then dropped CK_IN at the 50 ns level (the lines' top-of-range
-    # margin), so readings that lose their edges or wrap are read again at
-    # the first pass's codes.
-    second_pass = 1
-    (r50,), (r2,) = readings("verify", [Request(code, 50.0, (otrim,)),
-                                        Request(code, 2.0, (otrim,))])
-    usable = r50.clean and r2.clean and r2.taut < r50.taut
-    if not usable and (code, otrim) != (code_first, otrim_first):
-        second_pass = 0
-        code, otrim, predict = code_first, otrim_first, first
-        (r50,), (r2,) = readings("first", [Request(code, 50.0, (otrim,)),
-                                           Request(code, 2.0, (otrim,))])
-    if not r50.clean:
-        raise SearchError(f"gain code {code}, offset code {otrim}: no clean 50 ns reading "
-                          f"(tau/T {r50.taut}, {r50.missing} missing edges)")
-    check([r2], "2 ns at the codes found")
-    if not r2.taut < r50.taut:
-        raise SearchError(f"gain code {code}: 2 ns reads {r2.taut:.4f}, not below 50 ns "
-                          f"({r50.taut:.4f}), so it has wrapped")
-
-    vb_err = max(abs(r.vb - vbfit(r.code, r.dt)) for r in every)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim_code = {code}")
     print(f"otrim_code = {otrim}")
-    print(f"trim_first = {code_first}")
-    print(f"otrim_first = {otrim_first}")
-    print(f"second_pass_kept = {second_pass}")
     print(f"taut_50ns = {r50.taut:.4f}")
-    print(f"taut_50ns_neighbour_predicted = {predict(neighbour_code(predict, code), 50.0):.4f}")
     print(f"taut_2ns = {r2.taut:.4f}")
     print(f"tau0_t = {predict(code, 0.0):.4f}")
     print(f"gap_50ns = {r50.taut - predict(code, 50.0):.4f}")
     print(f"gap_2ns = {r2.taut - predict(code, 2.0):.4f}")
-    print(f"offset_read_t = {base.taut:.4f}")
+    print(f"offset_read_t = {offset_read:.4f}")
     print(f"offset_step_t = {step:.5f}")
     print(f"vb_50ns_v = {r50.vb:.4f}")
     print(f"vb_fit_err_mv = {vb_err * 1e3:.2f}")
     print(f"chain_rounds = {rounds}")
-    print(f"readings = {conversions}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
-    print(f"wall_s = {time.time() - began:.0f}")
 
 
 if __name__ == "__main__":

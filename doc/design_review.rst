@@ -269,8 +269,7 @@ W5). A finding whose run has not shown its fix yet stands in
      - CI took 87 minutes of its 120.
      - high
      - 50 ps at the converged setting, one conversion a deck read when the
-       hold has settled, decks side by side, the transfer search in five
-       conversions. The lines' bias settle sets every chain reading, and
+       hold has settled, fewer ngspice runs at once. The lines' bias settle sets every chain reading, and
        CI stays over 45 minutes and 300 CPU minutes.
      - Not met: about 13 CPU hours estimated from the development runs;
        ``.ci/run`` prints its wall and CPU time and writes
@@ -281,13 +280,11 @@ W5). A finding whose run has not shown its fix yet stands in
      - high
      - After the gain search, the offset again at the gain code found
        towards 0.30 at 14 ns, then the gain within +-4 codes, in the
-       tester and in ``transfer`` (on its prediction there); every die case
-       prints x(2 ns) and needs >= 0.05.
+       tester; every die case prints x(2 ns) and needs >= 0.05. A
+       ``transfer`` with the pass lost cktau's edges on mismatch sample 1 at
+       50 ns, so ``transfer`` stays the previous stage's (pending).
      - The model's die cases: x(2 ns) 0.115 / 0.149 / 0.153 at tt
-       (development run), every corner in CI;
-       ``tests/test_transfer_main.py`` (a die with a 1.3x TAC keeps its
-       2 ns point). ``transfer`` neither reads the neighbouring code nor
-       confirms the second pass on the chain (pending).
+       (development run), every corner in CI.
    * - W5
      - 17 chain readings a corner cost an hour of CPU.
      - medium

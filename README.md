@@ -72,9 +72,11 @@ blocks schematic.
 | tau/T with the oscillator running less without, 26 ns | -0.0015 | 0.0008 | | extracted chain; same run |
 | die cases' x(2 ns): low gain code, offset +2.2 ns, -2.2 ns | 0.115, 0.149, 0.153 | | | model; same run |
 
-The model run at tt trimmed to gain / offset codes 13 / 14, and so did the
-transfer bench's search on the chain (development runs of the flow with the
-second pass on the chain, which read 0.838 at 50 ns and 0.157 at 2 ns). The
+The model run at tt trimmed to gain / offset codes 13 / 14. The transfer
+bench is the previous stage's: a version with the second offset pass read
+13 / 14 at tt too (0.838 at 50 ns, 0.157 at 2 ns), but lost cktau's edges
+at 50 ns on mismatch sample 1 at every code pair it tried, where the
+previous bench reads the row. The
 model's sigma ratio comes from the 17-bit LFSR, whose new bits tie codes
 about four edges apart: over the whole LFSR period it is 0.96 / 1.09 / 1.17
 at tt / ss_cold / ff_hot for this oscillator's periods, so sigma_25ns
@@ -85,7 +87,7 @@ largest move of a 2x tightening is 0.0015 T.
 CI time is over its budget. A whole-chain conversion costs about 250 ns of
 simulated time, 80 % of it the lines' bias settling after the hold, at
 1.0-1.5 CPU seconds a nanosecond, and the rows need about 110 of them (13
-transfer runs of five, three model runs of 16, three conversions of 1.5 us).
+transfer runs, three model runs of 16, three conversions of 1.5 us).
 From the development runs that is about 13 CPU hours, or about an hour and
 a half on 8 cores, against the 45-minute and 300-CPU-minute budget;
 `.ci/run` prints its wall and CPU time and writes `build/ci_cpu.md`, CPU
@@ -186,8 +188,8 @@ not built yet. `.ci/run` runs `make test` and prints that list.
 Trimming a part takes two static codes, searched in this order: the offset
 of line B (`otrim0..4`, mid-code 16) so that a 25 ns interval at gain code 0
 reads tau/T = 0.30, then the TAC's gain (`trim0..4`) so that 50 ns reads
-0.85, then the offset again at that gain code so that 14 ns reads 0.30, and
-the gain again within 4 codes. A cubic through nine calibration intervals,
+0.85, then (on the tester) the offset again at that gain code so that
+14 ns reads 0.30, and the gain again within 4 codes. A cubic through nine calibration intervals,
 each the mean of 32 conversions of 2^14 samples, then turns N_Y/N_DCO into
 dt. START must come at least 200 ns after `arm` rises, so that vb has
 returned to vref after an interval of up to 80 ns or a missing STOP. The
