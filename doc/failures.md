@@ -375,14 +375,17 @@ from schematic runs (`signoff sim`) at the corner named.
 - **The high point stuck high on one mismatch sample.** Read 0.22 V above
   the offset read (tau/T near 0.87 at gain code 31), cktau's duty on
   mismatch sample 1 crept to 0.87 and then stopped falling (transfer bench,
-  development run of its first flow). Fix: a high point that is not clean
-  is read again 0.18 V above the offset read.
+  development run of its first flow). A second high point 0.18 V above
+  let the search go on, but the 50 ns verification then lost its edges at
+  both code pairs tried (16 / 8 and 14 / 11). Fix: the transfer bench is
+  the previous stage's until the lines' rework gives them margin at the
+  top of their range.
 - **Sixteen and more ngspice runs at once starved each other.** With signoff
   running eight transfer runs and each reading two or three decks side by
   side, every ngspice run got a fifth of a core and a chain conversion took
   about 2.5 CPU seconds a nanosecond instead of 1.0-1.2 (development CI run
-  on a clean clone, stopped after 30 minutes). Fix: the transfer bench runs
-  its conversions in turn and the model bench three at a time.
+  on a clean clone, stopped after 30 minutes). Fix: the model bench runs
+  three conversions at a time.
 - **A 100 ps step saved no CPU.** The lines switch somewhere in every
   nanosecond, so the step is set by the edges, not by its bound; at 100 ps
   the readings wandered by +-0.003 T between windows (same runs). The
