@@ -2,11 +2,10 @@
 
 import math
 import os
-import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
+from transfer import driver, env, run, supplies  # noqa: F401  (the benches' shared drivers)
 from waveform import MeasureError, duty_whole_periods, read_wrdata
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -14,7 +13,6 @@ ROOT = os.path.dirname(HERE)
 TOP = os.path.join(ROOT, "cells", "daprsa.spice")
 
 T_CK = 10e-9
-VREF = 0.2
 OTRIM_MID = 16
 
 # Edge numerics of doc/convergence.md: halving any one of the three moves
@@ -53,60 +51,6 @@ def retrim_wait(old, new):
 # Oscillator reading: en rises once the first read is over, and the second
 # read starts after the ring's start-up and the bias's answer to it.
 OSC_WAIT = 120e-9
-
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SystemExit(f"{name} is not set (run under signoff)")
-    return value
-
-
-def driver(name, events, vdd, cell="sky130_fd_sc_hd__inv_2"):
-    """A digital input: a PWL with 100 ps edges into a kit inverter whose
-    output `name` takes the levels in events [(time_s, 0/1)]."""
-    points = []
-    previous = None
-    for t, level in events:
-        source = vdd * (1 - level)
-        if previous is None:
-            points += ["0", f"{source:.4g}"]
-        elif source != previous:
-            points += [f"{t:.4e}", f"{previous:.4g}", f"{t + 100e-12:.4e}", f"{source:.4g}"]
-        previous = source
-    return (f"v{name}_s {name}_s 0 pwl({' '.join(points)})\n"
-            f"xd{name} {name}_s 0 0 vccd vccd {name} {cell}\n")
-
-
-def supplies(vdd):
-    """vdda for the blocks alone, the drivers' own supply, iref and vref."""
-    return (f"vdd vdda 0 {vdd}\nvdd_d vccd 0 {vdd}\nvdd_i vddi 0 {vdd}\n"
-            f"iref vddi iref 10u\nvref_s vref_s 0 {VREF}\nrref vref_s vref 1k\n")
-
-
-def run(deck, workdir, name):
-    """One ngspice run in its own folder; any error stops the bench."""
-    os.makedirs(workdir, exist_ok=True)
-    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-        f.write(SPICEINIT)
-    path = os.path.join(workdir, f"{name}.sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    with open(os.path.join(workdir, f"{name}.log"), "w") as f:
-        f.write(p.stdout + p.stderr)
-    bad = re.search(r"^\s*(Error|error):.*$", p.stdout + p.stderr, re.M)
-    if p.returncode != 0 or bad or "simulation(s) aborted" in p.stdout:
-        raise SystemExit(f"ngspice failed in {name} (see {workdir}/{name}.log): "
-                         f"{bad.group(0) if bad else p.returncode}")
-
 
 @dataclass(frozen=True)
 class Request:
