@@ -2,10 +2,12 @@
 
 import math
 import os
+import re
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from transfer import driver, env, run, supplies  # noqa: F401  (the benches' shared drivers)
 from waveform import MeasureError, duty_whole_periods, read_wrdata
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -14,6 +16,61 @@ TOP = os.path.join(ROOT, "cells", "daprsa.spice")
 
 T_CK = 10e-9
 OTRIM_MID = 16
+
+VREF = 0.2
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{os.path.basename(sys.argv[0])}: {name} is not set (run under signoff)")
+    return value
+
+
+def driver(name, events, vdd, cell="sky130_fd_sc_hd__inv_2"):
+    """A digital input: a PWL with 100 ps edges into a kit inverter whose
+    output `name` takes the levels in events [(time_s, 0/1)]."""
+    points = []
+    previous = None
+    for t, level in events:
+        source = vdd * (1 - level)
+        if previous is None:
+            points += ["0", f"{source:.4g}"]
+        elif source != previous:
+            points += [f"{t:.4e}", f"{previous:.4g}", f"{t + 100e-12:.4e}", f"{source:.4g}"]
+        previous = source
+    return (f"v{name}_s {name}_s 0 pwl({' '.join(points)})\n"
+            f"xd{name} {name}_s 0 0 vccd vccd {name} {cell}\n")
+
+
+def supplies(vdd):
+    """vdda for the blocks alone, the drivers' own supply, iref and vref."""
+    return (f"vdd vdda 0 {vdd}\nvdd_d vccd 0 {vdd}\nvdd_i vddi 0 {vdd}\n"
+            f"iref vddi iref 10u\nvref_s vref_s 0 {VREF}\nrref vref_s vref 1k\n")
+
+
+def run(deck, workdir, name):
+    os.makedirs(workdir, exist_ok=True)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write(SPICEINIT)
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+    with open(os.path.join(workdir, f"{name}.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    bad = re.search(r"^\s*(Error|error):.*$", p.stdout + p.stderr, re.M)
+    if p.returncode != 0 or bad or "simulation(s) aborted" in p.stdout:
+        raise SystemExit(f"ngspice failed in {name} (see {workdir}/{name}.log): "
+                         f"{bad.group(0) if bad else p.returncode}")
+
 
 # Edge numerics of doc/convergence.md: halving any one of the three moves
 # a reading by < 0.002 T.
@@ -101,34 +158,39 @@ def windows(request):
     return t_stop, reads, t + 1e-9
 
 
-def deck(header, netlist, vdd, request, probes=("cktau", "vb"), step=MAX_STEP,
-         reltol=RELTOL, trtol=TRTOL, title="whole analog chain, one conversion"):
-    """The whole analog macro with CK_IN running; the sampler's input is
-    cktau's load and its clock is ckdco."""
-    t_stop, reads, t_end = windows(request)
-    stim = driver("arm", [(0.0, 0), (T_ARM[0], 1), (T_ARM[1], 0)], vdd)
-    stim += driver("start", [(0.0, 0), (T_START, 1), (T_START + 10e-9, 0)], vdd)
-    stim += driver("stop", [(0.0, 0), (t_stop, 1), (t_stop + 10e-9, 0)], vdd)
+def stimulus(vdd, events):
+    """Every input driver, always the same kit cells in the same order, so
+    that a fixed-seed mismatch sample draws the same die in every deck.
+    events maps each input to its [(time_s, 0/1)]; a missing one stays low."""
+    names = ["arm", "start", "stop"]
     for b in range(5):
-        stim += driver(f"trim{b}", [(0.0, (request.code >> b) & 1)], vdd)
-        offset = [(0.0, (request.otrims[0] >> b) & 1)]
-        offset += [(t_switch, (o >> b) & 1)
-                   for o, (t_switch, _, _, _) in zip(request.otrims[1:], reads[1:])]
-        stim += driver(f"otrim{b}", offset, vdd)
-    osc = [r for r in reads if r[3]]
-    code = request.osc_code or 0
-    t_en = osc[0][0] if osc else None
-    stim += driver("en", [(0.0, 0)] + ([(t_en, 1)] if osc else []), vdd)
-    for b in range(4):
-        stim += driver(f"c{b}", [(0.0, (code >> b) & 1)], vdd)
+        names += [f"trim{b}", f"otrim{b}"]
+    names += ["en"] + [f"c{b}" for b in range(4)]
+    unknown = set(events) - set(names)
+    if unknown:
+        raise ValueError(f"no input named {sorted(unknown)}")
+    return "".join(driver(name, events.get(name, [(0.0, 0)]), vdd) for name in names)
+
+
+def code_events(name, bits, codes):
+    """{name0: events, ...} of a code that changes at the given times [(t, code)]."""
+    return {f"{name}{b}": [(t, (c >> b) & 1) for t, c in codes] for b in range(bits)}
+
+
+def netlist_text(header, netlist, vdd, events, t_end, probes, step, reltol, trtol, title,
+                 clock=True, force_vb=None, wave="chain_wave.txt"):
+    """The whole analog macro with its drivers, the clock running or held,
+    and vb driven from an ideal source where force_vb is given."""
     saved = " ".join(f"v({p})" for p in probes)
+    ck = (f"pulse({vdd} 0 0 100p 100p {T_CK / 2 - 100e-12:.4e} {T_CK:.4e})" if clock
+          else f"{vdd}")
+    force = f"vforce vb 0 {force_vb:.6f}\n" if force_vb is not None else ""
     return f"""{title}
 .include {header}
 .include {netlist}
 .include {TOP}
 .option klu reltol={reltol} trtol={trtol}
-{supplies(vdd)}{stim}
-vck_s ck_s 0 pulse({vdd} 0 0 100p 100p {T_CK / 2 - 100e-12:.4e} {T_CK:.4e})
+{supplies(vdd)}{stimulus(vdd, events)}{force}vck_s ck_s 0 {ck}
 xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
 xdck_b ck_s 0 0 vccd vccd ck_b sky130_fd_sc_hd__inv_2
 xdut start stop arm trim0 trim1 trim2 trim3 trim4 otrim0 otrim1 otrim2 otrim3 otrim4
@@ -141,19 +203,141 @@ xsmp ckdco cktau 0 0 vccd vccd q sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 save {saved}
 run
-wrdata chain_wave.txt {saved}
+rusage time
+wrdata {wave} {saved}
 .endc
 .end
 """
 
 
+def deck(header, netlist, vdd, request, probes=("cktau", "vb"), step=MAX_STEP,
+         reltol=RELTOL, trtol=TRTOL, title="whole analog chain, one conversion"):
+    """One conversion with CK_IN running; the sampler's input is cktau's
+    load and its clock is ckdco."""
+    t_stop, reads, t_end = windows(request)
+    events = {"arm": [(0.0, 0), (T_ARM[0], 1), (T_ARM[1], 0)],
+              "start": [(0.0, 0), (T_START, 1), (T_START + 10e-9, 0)],
+              "stop": [(0.0, 0), (t_stop, 1), (t_stop + 10e-9, 0)]}
+    events.update(code_events("trim", 5, [(0.0, request.code)]))
+    switches = [(0.0, request.otrims[0])]
+    switches += [(t_switch, o) for o, (t_switch, _, _, _) in zip(request.otrims[1:], reads[1:])]
+    events.update(code_events("otrim", 5, switches))
+    osc = [r for r in reads if r[3]]
+    events["en"] = [(0.0, 0)] + ([(osc[0][0], 1)] if osc else [])
+    events.update(code_events("c", 4, [(0.0, request.osc_code or 0)]))
+    return netlist_text(header, netlist, vdd, events, t_end, probes, step, reltol, trtol, title)
+
+
+# ---------------------------------------------------------- held levels ---
+
+# vb driven from a source, the TAC held in reset and CK_IN running from
+# t = 0: the operating point already has the lines' bias at this vb, and
+# only the clock's start moves it. tau/T is then within 0.001 T of its
+# reading 200 ns later by 120 ns (tt, vb 0.3 and 0.5 V), against 140-180
+# ns after STOP for a conversion.
+LEVEL_SETTLE = 120e-9
+
+
+@dataclass(frozen=True)
+class Level:
+    """The line pair at a held vb: offset code, the gain code on the TAC's
+    trim inputs (which only steer I_T into the source), and the read window."""
+
+    vb: float
+    otrim: int = OTRIM_MID
+    code: int = 0
+    settle: float = LEVEL_SETTLE
+    read: float = READ
+
+
+def level_deck(header, netlist, vdd, level, probes=("cktau", "vb"), step=MAX_STEP,
+               title="whole analog chain, vb held by a source"):
+    events = {"arm": [(0.0, 1)]}
+    events.update(code_events("trim", 5, [(0.0, level.code)]))
+    events.update(code_events("otrim", 5, [(0.0, level.otrim)]))
+    return netlist_text(header, netlist, vdd, events, level.settle + level.read + 1e-9, probes,
+                        step, RELTOL, TRTOL, title, force_vb=level.vb)
+
+
+def read_level(path, level, vdd, probes=("cktau", "vb")):
+    """The one read window of a held level."""
+    request = Request(level.code, 0.0, (level.otrim,))
+    window = (None, level.settle, level.settle + level.read, False)
+    return read_window(path, request, vdd, probes, [window])[0]
+
+
+def levels(header, netlist, vdd, work, name, wanted, probes=("cktau", "vb"), jobs=4):
+    """Each held level in a deck of its own, side by side; a reading each."""
+
+    def one(index, level):
+        folder = os.path.join(work, f"{name}{index}")
+        run(level_deck(header, netlist, vdd, level, probes), folder, f"{name}{index}")
+        return read_level(os.path.join(folder, "chain_wave.txt"), level, vdd, probes)
+
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        return list(pool.map(lambda a: one(*a), enumerate(wanted)))
+
+
+# ------------------------------------------------------------ TAC runs ---
+
+# Conversions with CK_IN held, so the lines sit still and a 1 ns step
+# follows the TAC and the buffer; the same decks as the chain's otherwise.
+# vb is read from 120 ns after STOP, when the buffer has slewed to within
+# 0.4 mV after the largest step (gain code 31, 30 ns at tt).
+TAC_STEP = 1e-9
+TAC_ARM = 20e-9
+TAC_READ = (120e-9, 150e-9)
+
+
+def tac_marks(points):
+    """(t0, t_stop, t_from, t_to) of each conversion (code, dt_ns) in turn."""
+    marks, t0 = [], 0.0
+    for _, dt in points:
+        t_stop = t0 + TAC_ARM + 5e-9 + dt * 1e-9
+        marks.append((t0, t_stop, t_stop + TAC_READ[0], t_stop + TAC_READ[1]))
+        t0 = t_stop + TAC_READ[1]
+    return marks
+
+
+def tac_deck(header, netlist, vdd, points, probes=("vtac", "vb"),
+             title="whole analog chain, TAC and buffer with CK_IN held"):
+    marks = tac_marks(points)
+    events = {"arm": [(0.0, 0)], "start": [(0.0, 0)], "stop": [(0.0, 0)]}
+    codes = []
+    for (code, _), (t0, t_stop, _, _) in zip(points, marks):
+        events["arm"] += [(t0 + 1e-9, 1), (t0 + TAC_ARM, 0)]
+        events["start"] += [(t0 + TAC_ARM + 5e-9, 1), (t0 + TAC_ARM + 15e-9, 0)]
+        events["stop"] += [(t_stop, 1), (t_stop + 10e-9, 0)]
+        codes.append((t0 + 1e-9 if codes else 0.0, code))
+    events.update(code_events("trim", 5, codes))
+    events.update(code_events("otrim", 5, [(0.0, OTRIM_MID)]))
+    return netlist_text(header, netlist, vdd, events, marks[-1][3] + 1e-9, probes, TAC_STEP,
+                        RELTOL, TRTOL, title, clock=False, wave="tac_wave.txt"), marks
+
+
+def read_tac(path, points, marks, probes=("vtac", "vb")):
+    """[(code, dt, mean of each probe over its read window)] in order."""
+    t, columns = read_wrdata(path, len(probes))
+    out = []
+    for (code, dt), (_, _, t_from, t_to) in zip(points, marks):
+        window = (t >= t_from) & (t <= t_to)
+        if not window.any():
+            raise MeasureError(f"no TAC samples at gain {code}, {dt} ns")
+        out.append((code, dt) + tuple(float(c[window].mean()) for c in columns))
+    return out
+
+
 def read(path, request, vdd, probes=("cktau", "vb")):
     """Every read window of one conversion's wave, in order."""
+    _, reads, _ = windows(request)
+    return read_window(path, request, vdd, probes, reads)
+
+
+def read_window(path, request, vdd, probes, reads):
     if probes[:2] != ("cktau", "vb"):
         raise MeasureError("the first two probes must be cktau and vb")
     t, columns = read_wrdata(path, len(probes))
     cktau, vb = columns[0], columns[1]
-    _, reads, _ = windows(request)
     otrims = list(request.otrims) + ([request.otrims[-1]] if request.osc_code is not None else [])
     out = []
     for otrim, (_, t_from, t_to, osc) in zip(otrims, reads):

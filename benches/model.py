@@ -17,8 +17,7 @@ ROOT = os.path.dirname(HERE)
 
 import chain  # noqa: E402
 import modelfit  # noqa: E402
-import transfer  # noqa: E402
-from chain import OTRIM_MID, T_CK, Request, driver, env, run, supplies  # noqa: E402
+from chain import OTRIM_MID, T_CK, Level, Request, driver, env, run, supplies  # noqa: E402
 from modelfit import FitError  # noqa: E402
 from waveform import MeasureError, crossings, read_wrdata  # noqa: E402
 
@@ -39,11 +38,11 @@ TABLE_CODES = (-4, -2, 0, 2, 4)
 # FS (the others 0.13-0.27), so K is 32, at 78 ms of test time a die.
 CAL_K = 32
 
-# The line pair as the chain sees it: one chain conversion for each of nine
-# vb levels from 2 ns at gain code 0 up to VB_TOP (at typical line A starts
-# to drop clock pulses near 0.7 V, past the 0.58 V that the trimmed gain
-# reaches at 50 ns). The offset trim's ends are read on the 25 ns
-# conversion at gain code 0, each in a conversion of its own.
+# The line pair in the chain's own deck with vb held from a source, at nine
+# levels from the vb of 2 ns at gain code 0 up to VB_TOP (at typical line A
+# starts to drop clock pulses near 0.7 V, past the 0.58 V that the trimmed
+# gain reaches at 50 ns). The offset trim's ends are read at the level
+# nearest 25 ns at gain code 0, each in a deck of its own.
 LINE_LEVELS = 9
 OTRIM_ENDS = (0, 31)
 VB_TOP = 0.64
@@ -89,6 +88,86 @@ INL_FIGURES = ("trim_code", "otrim_code", "inl_pct", "inl_signed_worst_pct", "in
 
 
 # ---------------------------------------------------------------- decks ---
+
+# The TAC deck: the bias, TAC, buffer and line A's input alone, its clock
+# held, so a 1 ns step follows the conversions. After a 30 ns conversion
+# at gain code 31 vb is still 3.7 mV low 80 ns after STOP and 0.4 mV low
+# at 110 ns (buffer slewing, tt), so each conversion is read from 120 ns.
+T_START = 40e-9
+T_SETTLE = 120e-9
+T_RETRIM = 60e-9
+T_READ = 40e-9
+TAC_STEP = 1e-9
+RELTOL = chain.RELTOL
+
+
+def schedule(conversions, settle=None):
+    """Times of successive conversions [(gain, dt_ns, otrims)]: for each,
+    (t0, t_stop, [(t_switch, t_read_from, t_read_to) for each offset code])."""
+    settle = T_SETTLE if settle is None else settle
+    marks, t0 = [], 0.0
+    for _, dt, otrims in conversions:
+        t_stop = t0 + T_START + dt * 1e-9
+        t_switch, wait, reads = t0 + 2e-9, t_stop + settle - t0 - 2e-9, []
+        for _ in otrims:
+            t_from = t_switch + wait
+            reads.append((t_switch, t_from, t_from + T_READ))
+            t_switch, wait = t_from + T_READ, T_RETRIM
+        marks.append((t0, t_stop, reads))
+        t0 = reads[-1][2]
+    return marks, t0
+
+
+def stimulus(conversions, vdd, settle=None):
+    """arm, START, STOP, gain and offset trim drivers for the conversions."""
+    marks, t_end = schedule(conversions, settle)
+    arm, start, stop = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)]
+    gain = [[(0.0, (conversions[0][0] >> b) & 1)] for b in range(5)]
+    offset = [[(0.0, (conversions[0][2][0] >> b) & 1)] for b in range(5)]
+    for (code, dt, otrims), (t0, t_stop, reads) in zip(conversions, marks):
+        for b in range(5):
+            gain[b].append((t0 + 2e-9, (code >> b) & 1))
+            for otrim, (t_switch, _, _) in zip(otrims, reads):
+                offset[b].append((t_switch, (otrim >> b) & 1))
+        arm += [(t0 + 8e-9, 1), (t0 + 28e-9, 0)]
+        start += [(t0 + T_START, 1), (t0 + T_START + 10e-9, 0)]
+        stop += [(t_stop, 1), (t_stop + 10e-9, 0)]
+    text = driver("arm", arm, vdd) + driver("start", start, vdd) + driver("stop", stop, vdd)
+    for b in range(5):
+        text += driver(f"trim{b}", gain[b], vdd) + driver(f"otrim{b}", offset[b], vdd)
+    return text, marks, t_end
+
+
+def deck_tac(header, netlist, vdd, points, probes=("vb",),
+             title="model: TAC and buffer, vtac and vb against code and interval"):
+    """Bias, TAC and buffer with line A's input as the buffer's load (its
+    clock idle): the probes at each conversion of points, read after it
+    settles."""
+    conversions = [(c, d, (OTRIM_MID,)) for c, d in points]
+    stim, marks, t_end = stimulus(conversions, vdd)
+    saved = " ".join(f"v({p})" for p in probes)
+    return f"""{title}
+.include {header}
+.include {netlist}
+.option klu reltol={RELTOL}
+{supplies(vdd)}xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+{stim}
+vck_s ck_s 0 {vdd}
+xdck_a ck_s 0 0 vccd vccd ck_a sky130_fd_sc_hd__inv_2
+xbias iref vbn vbp vbpc vdda 0 bias
+xtac start stop arm trim0 trim1 trim2 trim3 trim4 vref vb vbp vbpc vtac vdda 0 tac
+xbuf vtac vb vbn vdda 0 buffer
+xla ck_a cka vb vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda 0 vcdl
+.tran {TAC_STEP:.4e} {t_end:.4e} 0 {TAC_STEP:.4e}
+.control
+set num_threads=1
+save {saved}
+run
+wrdata tac_wave.txt {saved}
+.endc
+.end
+""", conversions, marks
+
 
 def read_tac(path, conversions, marks):
     t, (vtac, vb) = read_wrdata(path, 2)
@@ -223,47 +302,36 @@ def vtac_at(tac, code, dt):
     return tac["tac_v0_v"] + tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + code) * (dt + tac["tac_t_ped_ns"])
 
 
-def line_requests(tac):
-    """One chain conversion for each vb level, evenly spaced from 2 ns at
-    gain code 0 up to VB_TOP: at gain code 31 where it reaches the level
-    within 2-50 ns (the shortest deck), else at 0. The level nearest 25 ns at gain code 0 is
-    taken there, and again at each end of the offset trim."""
+def line_levels(tac):
+    """vb held from a source at each level, evenly spaced from the vb of 2 ns
+    at gain code 0 up to VB_TOP; the level nearest 25 ns at gain code 0 is
+    held again at each end of the offset trim."""
     low = vtac_at(tac, 0, 2.0)
     top = min(VB_TOP, vtac_at(tac, 31, 50.0))
     if not top > low + 0.1:
         raise FitError(f"the TAC spans only {low:.3f}-{top:.3f} V")
-    levels = list(np.linspace(low, top, LINE_LEVELS))
+    levels = [round(float(v), 4) for v in np.linspace(low, top, LINE_LEVELS)]
     anchor = int(np.argmin([abs(v - vtac_at(tac, 0, 25.0)) for v in levels]))
-    requests = []
-    for i, v in enumerate(levels):
-        if i == anchor:
-            requests += [Request(0, 25.0, (o,)) for o in (OTRIM_MID,) + OTRIM_ENDS]
-            continue
-        for code in (31, 0):
-            dt = (float(v) - vtac_at(tac, code, 0.0)) / (tac["tac_unit_v_per_ns"] * (tac["tac_k0"] + code))
-            dt = round(dt, 1)
-            if 2.0 <= dt <= 50.0 or code == 0:
-                requests.append(Request(code, round(min(max(dt, 2.0), 50.0), 1)))
-                break
-    return requests
+    wanted = [Level(v) for v in levels]
+    wanted += [Level(levels[anchor], o) for o in OTRIM_ENDS]
+    return wanted
 
 
-def read_line(workdir, request, vdd):
-    """(vb, D_A - D_B mod T, duty, otrim, (code, dt)) for every read of one
-    line conversion, and line B's delay from the first clock edge into it."""
-    t, (cktau, vb, cka, ckb, ck_b) = read_wrdata(os.path.join(workdir, "chain_wave.txt"), 5)
+def read_line(workdir, level, vdd):
+    """(vb, D_A - D_B mod T, duty, otrim, vb level) of one held level, and
+    line B's delay from the first clock edge into it."""
+    path = os.path.join(workdir, "chain_wave.txt")
+    t, (cktau, vb, cka, ckb, ck_b) = read_wrdata(path, 5)
     half = vdd / 2
-    out = []
-    for reading in chain.read(os.path.join(workdir, "chain_wave.txt"), request, vdd, LINE_PROBES):
-        t_from, t_to = reading.window
-        dab = modelfit.edge_delay(t, cka, ckb, half, t_from, t_to, T_CK)
-        duty = reading.taut if reading.missing == 0 else None
-        out.append((reading.vb, dab, duty, reading.otrim, (request.code, request.dt)))
+    reading = chain.read_level(path, level, vdd, LINE_PROBES)
+    t_from, t_to = reading.window
+    dab = modelfit.edge_delay(t, cka, ckb, half, t_from, t_to, T_CK)
+    duty = reading.taut if reading.missing == 0 else None
     first_in = crossings(t, ck_b, half, rising=True)
     first_out = crossings(t, ckb, half, rising=True)
     if first_in.size == 0 or first_out.size == 0:
         raise MeasureError("no clock edge into or out of line B")
-    return out, first_out[0] - first_in[0]
+    return [(reading.vb, dab, duty, level.otrim, level.vb)], first_out[0] - first_in[0]
 
 
 def line_params(reads, d_b_values):
@@ -367,9 +435,7 @@ def need(figures, names, what):
 def tac_runs(header, netlist, vdd, work, name, points):
     """The TAC-and-buffer deck at points; (code, dt, vtac, vb) each, and
     the buffer's settling time constant."""
-    text, conversions, marks = transfer.deck_tac(
-        header, netlist, vdd, points, ("vtac", "vb"),
-        "model: TAC and buffer, vtac and vb against code and interval")
+    text, conversions, marks = deck_tac(header, netlist, vdd, points, ("vtac", "vb"))
     run(text, os.path.join(work, name), name)
     return read_tac(os.path.join(work, name, "tac_wave.txt"), conversions, marks)
 
@@ -391,11 +457,12 @@ def main():
                 pool.submit(run, deck_noise(header, netlist, vdd), os.path.join(work, "noise"), "noise")]
         tac_points, buf_tau = tac_runs(header, netlist, vdd, work, "tac", TAC_POINTS)
         tac = modelfit.tac_params(tac_points)
-        requests = line_requests(tac)
-        chain.readings(header, netlist, vdd, work, "line", requests, LINE_PROBES, jobs=CHAIN_JOBS)
+        levels = line_levels(tac)
+        chain.levels(header, netlist, vdd, work, "line", levels, LINE_PROBES, jobs=CHAIN_JOBS)
         for job in jobs:
             job.result()
-    line_reads = [read_line(os.path.join(work, f"line{i}"), r, vdd) for i, r in enumerate(requests)]
+    line_reads = [read_line(os.path.join(work, f"line{i}"), level, vdd)
+                  for i, level in enumerate(levels)]
 
     droop = modelfit.droop_rates(read_hold(log_of(work, "hold")))
     periods, start = read_osc(log_of(work, "osc"))
@@ -521,7 +588,8 @@ def main():
         worst, signed, _ = chain_inl(intervals, [duty[dt] for dt in intervals])
         print(f"inl_chain_pct = {worst:.4f}")
         print(f"inl_chain_signed_pct = {signed:.4f}")
-    print(f"chain_conversions = {len(requests) + len(agree_requests)}")
+    print(f"held_levels = {len(levels)}")
+    print(f"chain_conversions = {len(agree_requests)}")
     print(f"wall_s = {time.time() - t_wall:.0f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.0f}")
 

@@ -15,7 +15,7 @@ import modelfit  # noqa: E402
 from model import (TAC_C_H_PF, TAC_TIMEOUT_NS, deck_noise, deck_osc, log_of, need,  # noqa: E402
                    read_noise, read_osc, tester)
 from modelfit import FitError  # noqa: E402
-from transfer import env, run  # noqa: E402
+from chain import env, run  # noqa: E402
 from waveform import MeasureError  # noqa: E402
 
 # A straight-line front end, so that only this corner's oscillator and the

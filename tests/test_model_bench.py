@@ -92,24 +92,25 @@ def test_line_params_implausible_line_b_delay_fails():
         model.line_params(reads(CURVE), [2e-9])
 
 
-def test_line_requests_span_the_levels():
+def test_line_levels_span_the_range():
     tac = {"tac_v0_v": 0.19, "tac_unit_v_per_ns": 1.5e-4, "tac_k0": 26.6, "tac_t_ped_ns": 16.0}
-    requests = model.line_requests(tac)
-    levels = sorted({model.vtac_at(tac, r.code, r.dt) for r in requests})
-    assert len(requests) == model.LINE_LEVELS + len(model.OTRIM_ENDS)
-    assert len(levels) == model.LINE_LEVELS
-    assert levels[0] == pytest.approx(model.vtac_at(tac, 0, 2.0), abs=0.002)
-    assert levels[-1] == pytest.approx(model.VB_TOP, abs=0.002)
-    assert all(2.0 <= r.dt <= 50.0 for r in requests)
-    assert np.all(np.diff(levels) > 0.03)
-    anchors = [r for r in requests if (r.code, r.dt) == (0, 25.0)]
-    assert sorted(r.otrims for r in anchors) == [(0,), (16,), (31,)]
+    wanted = model.line_levels(tac)
+    mid = [level.vb for level in wanted if level.otrim == model.OTRIM_MID]
+    assert len(wanted) == model.LINE_LEVELS + len(model.OTRIM_ENDS)
+    assert len(mid) == model.LINE_LEVELS
+    assert mid[0] == pytest.approx(model.vtac_at(tac, 0, 2.0), abs=1e-4)
+    assert mid[-1] == pytest.approx(model.VB_TOP, abs=1e-4)
+    assert np.all(np.diff(mid) > 0.03)
+    ends = [level for level in wanted if level.otrim != model.OTRIM_MID]
+    assert sorted(level.otrim for level in ends) == [0, 31]
+    anchor = min(mid, key=lambda v: abs(v - model.vtac_at(tac, 0, 25.0)))
+    assert all(level.vb == anchor for level in ends)
 
 
-def test_line_requests_refuse_a_flat_tac():
+def test_line_levels_refuse_a_flat_tac():
     tac = {"tac_v0_v": 0.19, "tac_unit_v_per_ns": 1e-6, "tac_k0": 26.6, "tac_t_ped_ns": 16.0}
     with pytest.raises(FitError):
-        model.line_requests(tac)
+        model.line_levels(tac)
 
 
 def transfer_curve(dt):

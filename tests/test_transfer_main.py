@@ -4,6 +4,7 @@ import os
 import numpy as np
 import pytest
 
+import chain
 import transfer
 
 T = 10e-9
@@ -27,50 +28,48 @@ def wave(path, columns, t):
 
 
 def fake(monkeypatch, tmp_path, gain=1.0, offset=0.0, verify_shift=0.0):
-    """ngspice replaced: each conversion's cktau has the model's duty."""
+    """ngspice replaced: a held level's or a conversion's cktau has the
+    model's duty, and the TAC deck's vb follows vb_true."""
     captured = {}
-    real = transfer.deck_chain
 
-    def deck_chain(header, netlist, vdd, conversions, **kw):
-        deck, marks = real(header, netlist, vdd, conversions, **kw)
-        captured[deck] = (list(conversions), marks)
-        return deck, marks
+    def keep(real):
+        def wrapped(header, netlist, vdd, what, *args, **kw):
+            out = real(header, netlist, vdd, what, *args, **kw)
+            captured[out if isinstance(out, str) else out[0]] = what
+            return out
+        return wrapped
+
+    def duty_of(v, otrim, shift):
+        return (line_true(v) + (otrim - 16) * STEP + offset + shift) % 1.0
 
     def run(deck, workdir, name):
         os.makedirs(workdir, exist_ok=True)
+        what = captured[deck]
         if name == "tac":
-            conversions, marks = tac_captured[deck]
-            t = np.arange(0, marks[-1][2][-1][2] + 1e-9, 1e-9)
+            marks = chain.tac_marks(what)
+            t = np.arange(0.5e-9, marks[-1][3] + 1e-9, 1e-9)
             vb = np.zeros_like(t)
-            for (code, dt, _), (t0, _, reads) in zip(conversions, marks):
-                vb = np.where((t > t0) & (t <= reads[-1][2]), vb_true(code, dt, gain), vb)
-            wave(os.path.join(workdir, "tac_wave.txt"), [vb], t)
+            for (code, dt), (t0, _, _, t_to) in zip(what, marks):
+                vb = np.where((t > t0) & (t <= t_to), vb_true(code, dt, gain), vb)
+            wave(os.path.join(workdir, "tac_wave.txt"), [vb, vb], t)
             return
-        conversions, marks = captured[deck]
-        t = np.arange(0, marks[-1][2][-1][2] + 1e-9, 25e-12)
-        ck, vb = np.zeros_like(t), np.zeros_like(t)
-        shift = verify_shift if name.startswith("verify") else 0.0
-        for (code, dt, otrims), (t0, _, reads) in zip(conversions, marks):
-            v = vb_true(code, dt, gain)
-            vb = np.where((t > t0) & (t <= reads[-1][2]), v, vb)
-            for otrim, (t_switch, _, t_to) in zip(otrims, reads):
-                d = (line_true(v) + (otrim - 16) * STEP + offset + shift) % 1.0
-                m = (t > t_switch) & (t <= t_to)
-                ph = np.mod(t - 0.3e-9, T) / T
-                ck = np.where(m & (ph < d), 1.8, ck)
-        wave(os.path.join(workdir, "chain_wave.txt"), [ck, vb], t)
+        if isinstance(what, chain.Level):
+            t_end = what.settle + what.read + 1e-9
+            v, d = what.vb, duty_of(what.vb, what.otrim, 0.0)
+        else:
+            t_end = chain.windows(what)[2]
+            v = vb_true(what.code, what.dt, gain)
+            d = duty_of(v, what.otrims[0], verify_shift)
+        t = np.arange(0, t_end, 25e-12)
+        ph = np.mod(t - 0.3e-9, T) / T
+        ck = np.where(ph < d, 1.8, 0.0)
+        wave(os.path.join(workdir, "chain_wave.txt"), [ck, np.full_like(t, v)], t)
 
-    tac_captured = {}
-    real_tac = transfer.deck_tac
-
-    def deck_tac(header, netlist, vdd):
-        deck, conversions, marks = real_tac(header, netlist, vdd)
-        tac_captured[deck] = (conversions, marks)
-        return deck, conversions, marks
-
+    monkeypatch.setattr(chain, "deck", keep(chain.deck))
+    monkeypatch.setattr(chain, "level_deck", keep(chain.level_deck))
+    monkeypatch.setattr(chain, "tac_deck", keep(chain.tac_deck))
+    monkeypatch.setattr(chain, "run", run)
     monkeypatch.setattr(transfer, "run", run)
-    monkeypatch.setattr(transfer, "deck_chain", deck_chain)
-    monkeypatch.setattr(transfer, "deck_tac", deck_tac)
     for k, val in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}.items():
         monkeypatch.setenv(k, val)
@@ -158,14 +157,14 @@ def test_offset_past_the_trim_range_fails(monkeypatch, tmp_path):
 
 def test_garbled_wave_fails(monkeypatch, tmp_path):
     fake(monkeypatch, tmp_path)
-    real_run = transfer.run
+    real_run = chain.run
 
     def garble(deck, workdir, name):
         real_run(deck, workdir, name)
         with open(os.path.join(workdir, "chain_wave.txt"), "a") as f:
             f.write("1.0e-6 x 2 3\n")
 
-    monkeypatch.setattr(transfer, "run", garble)
+    monkeypatch.setattr(chain, "run", garble)
     with pytest.raises(Exception) as exc:
         transfer.main()
     assert "unparsed" in str(exc.value) or "columns" in str(exc.value)

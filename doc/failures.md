@@ -398,3 +398,16 @@ from schematic runs (`signoff sim`) at the corner named.
   side) leave CI above its 45-minute and 300-CPU-minute budget; a faster
   line bias is left to the lines' rework, which resizes the same devices
   for matching.
+- **The stage's CI run did not finish in 120 minutes.** signoff starts
+  its runs in the order of the rows, eight at a time, so the thirteen
+  transfer runs came first and the three model runs, each about 110 CPU
+  minutes with its sixteen chain conversions, started behind them; the run
+  was stopped at 7200 s inside `signoff run signoff/daprsa.toml` (CI of
+  e1bbff1). Fix: the line runs of the model and transfer benches hold vb
+  from a source in the chain's own deck, whose operating point already has
+  the lines' bias at that vb, so a reading needs 120 ns after the clock's
+  start instead of a whole conversion; each bench runs fewer decks at once.
+- **ngspice's bypass moved a reading by 0.015 T.** With `bypass=1` on the
+  base chain deck (gain 13, offset 14, 50 ns at tt) tau/T read 0.8223
+  against 0.8377 and vb 1.8 mV lower, for 18 % less time (development
+  run). Fix: none; the benches keep the default.
