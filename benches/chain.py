@@ -232,9 +232,9 @@ def deck(header, netlist, vdd, request, probes=("cktau", "vb"), step=MAX_STEP,
 
 # vb driven from a source, the TAC held in reset and CK_IN running from
 # t = 0: the operating point already has the lines' bias at this vb, and
-# only the clock's start moves it. tau/T is then within 0.001 T of its
-# reading 200 ns later by 120 ns (tt, vb 0.3 and 0.5 V), against 140-180
-# ns after STOP for a conversion.
+# only the clock's start moves it. At tt tau/T is then within 0.001 T of
+# its reading 200 ns later by 120 ns (vb 0.3 and 0.5 V), against 140-180 ns
+# after STOP for a conversion; at ss_cold a mid level needs 160 ns.
 LEVEL_SETTLE = 120e-9
 
 

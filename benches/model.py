@@ -45,6 +45,9 @@ CAL_K = 32
 # nearest 25 ns at gain code 0, each in a deck of its own.
 LINE_LEVELS = 9
 OTRIM_ENDS = (0, 31)
+# at ss_cold a mid level reads 0.025 ns low 120 ns after the clock's start
+# and within 0.005 ns of its 400 ns value from 160 ns
+LINE_SETTLE = 160e-9
 VB_TOP = 0.64
 LINE_PROBES = ("cktau", "vb", "cka", "ckb", "ck_b")
 
@@ -312,8 +315,8 @@ def line_levels(tac):
         raise FitError(f"the TAC spans only {low:.3f}-{top:.3f} V")
     levels = [round(float(v), 4) for v in np.linspace(low, top, LINE_LEVELS)]
     anchor = int(np.argmin([abs(v - vtac_at(tac, 0, 25.0)) for v in levels]))
-    wanted = [Level(v) for v in levels]
-    wanted += [Level(levels[anchor], o) for o in OTRIM_ENDS]
+    wanted = [Level(v, settle=LINE_SETTLE) for v in levels]
+    wanted += [Level(levels[anchor], o, settle=LINE_SETTLE) for o in OTRIM_ENDS]
     return wanted
 
 
@@ -340,9 +343,10 @@ def line_params(reads, d_b_values):
     vb = np.array([r[0] for r in mid])
     dab = np.array([r[1] for r in mid])
     x, y = modelfit.unwrap_curve(vb, dab, T_CK)
-    line = [(v, d * 1e9) for v, d in zip(x, y)]
-    if any(b <= a for (_, a), (_, b) in zip(line, line[1:])):
+    if any(b <= a for a, b in zip(y, y[1:])):
         raise FitError("D_A - D_B does not rise with vb")
+    fitted, residual = modelfit.smooth_line(x, [d * 1e9 for d in y])
+    line = list(zip(x, fitted))
 
     # offset trim: the reads at other codes against mid-code, same conversion
     shifts = {OTRIM_MID: 0.0}
@@ -365,7 +369,7 @@ def line_params(reads, d_b_values):
     d_b = float(np.median(d_b_values))
     if not 5e-9 < d_b < 80e-9:
         raise FitError(f"line B's delay {d_b * 1e9:.1f} ns is not plausible")
-    return line, otrim, float(np.mean(extra)) * 1e9, d_b * 1e9
+    return line, otrim, float(np.mean(extra)) * 1e9, d_b * 1e9, residual
 
 
 def interp_line(line, v):
@@ -469,7 +473,7 @@ def main():
     current, noise = read_noise(log_of(work, "noise"))
     jitter = modelfit.period_jitter(float(np.mean(periods)), noise, current)
     reads = [r for deck_reads, _ in line_reads for r in deck_reads]
-    line, otrim, comb, d_b = line_params(reads, [d for _, d in line_reads])
+    line, otrim, comb, d_b, line_residual = line_params(reads, [d for _, d in line_reads])
 
     scalars = dict(tac)
     scalars.update({"corner": corner, "vdd_v": vdd, "t_ck_ns": T_CK * 1e9,
@@ -551,6 +555,7 @@ def main():
         print(f"line{i}_dab_ns = {d:.4f}")
     for c, shift in otrim:
         print(f"otrim{c}_shift_ns = {shift:.4f}")
+    print(f"line_fit_residual_ns = {line_residual:.4f}")
     print(f"comb_offset_ns = {comb:.4f}")
     print(f"line_d_b_ns = {d_b:.3f}")
     print(f"k_dl_ns_per_v = {k_dl:.3f}")

@@ -240,6 +240,23 @@ def unwrap_curve(vb, dab_mod, period, first_range=(-0.3, 0.7)):
     return x, out
 
 
+def smooth_line(x, y, degree=3):
+    """D_A - D_B at each level from a least-squares polynomial in vb, and
+    the largest residual. Held levels scatter by 0.01-0.025 ns about a
+    smooth curve (their 40 ns reads, the bias still settling at ss_cold),
+    and 0.03 ns of D_A is 0.5 % FS of INL, so the model takes the fit."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if x.size < degree + 3 or x.size != y.size:
+        raise FitError(f"the line fit needs {degree + 3} or more levels, has {x.size}")
+    centre = x.mean()
+    coef = np.polyfit(x - centre, y, degree)
+    fitted = np.polyval(coef, x - centre)
+    if np.any(np.diff(fitted) <= 0):
+        raise FitError("the fitted line does not rise with vb")
+    return [float(v) for v in fitted], float(np.max(np.abs(y - fitted)))
+
+
 def droop_rates(holds):
     """Droop table from [(vtac_start_v, vtac_end_v, hold_us)]: the rate (V/us,
     positive when vtac falls) at each start level, sorted by level."""

@@ -70,11 +70,16 @@ def reads(dab_ns, shift_low=-2.5, shift_high=3.5, comb=0.05):
     return out
 
 
-CURVE = [(0.26, 1.2), (0.35, 3.0), (0.42, 4.5), (0.50, 6.3), (0.57, 8.4), (0.64, 10.5)]
+def cubic(v):
+    return 1.2 + 20.0 * (v - 0.26) + 15.0 * (v - 0.26) ** 2 + 8.0 * (v - 0.26) ** 3
+
+
+CURVE = [(v, cubic(v)) for v in (0.26, 0.35, 0.42, 0.50, 0.57, 0.64)]
 
 
 def test_line_params_known_answer():
-    line, otrim, comb, d_b = model.line_params(reads(CURVE), [28.7e-9, 28.8e-9, 28.6e-9])
+    line, otrim, comb, d_b, residual = model.line_params(reads(CURVE), [28.7e-9, 28.8e-9, 28.6e-9])
+    assert residual < 1e-6
     assert [v for v, _ in line] == [v for v, _ in CURVE]
     assert [d for _, d in line] == pytest.approx([d for _, d in CURVE], abs=1e-6)
     assert otrim == [(0, pytest.approx(-2.5)), (16, 0.0), (31, pytest.approx(3.5))]
@@ -168,3 +173,12 @@ def test_interp_line_straight_past_the_ends():
     assert model.interp_line(line, 0.3) == pytest.approx(2.0)
     assert model.interp_line(line, 0.1) == pytest.approx(0.0)
     assert model.interp_line(line, 0.7) == pytest.approx(7.5)
+
+
+def test_line_params_fit_takes_out_one_level_s_scatter():
+    bumped = [(v, d + (0.03 if k == 2 else 0.0)) for k, (v, d) in enumerate(CURVE)]
+    line, _, _, _, residual = model.line_params(reads(bumped), [28.7e-9])
+    # a least-squares cubic through six levels keeps most of a lone bump
+    # out of the table, and reports it
+    assert abs(line[2][1] - cubic(CURVE[2][0])) < 0.015
+    assert 0.015 < residual < 0.03

@@ -293,3 +293,27 @@ def test_sigma_ratio_lfsr_bad_input_fails():
         modelfit.sigma_ratio_lfsr([7.0] * 15, 10.0, 0.5)
     with pytest.raises(FitError):
         modelfit.sigma_ratio_lfsr([7.0] * 16, 10.0, 0.0)
+
+
+def test_smooth_line_known_answers():
+    x = [0.28 + 0.045 * k for k in range(9)]
+    y = [1.4 + 18.0 * (v - 0.28) + 12.0 * (v - 0.28) ** 2 for v in x]
+    fitted, residual = modelfit.smooth_line(x, y)
+    assert fitted == pytest.approx(y, abs=1e-9)
+    assert residual < 1e-9
+    # +0.02 ns at one level, -0.02 at the next: the fit moves both toward
+    # the curve and reports the larger departure
+    y2 = list(y)
+    y2[3] += 0.02
+    y2[4] -= 0.02
+    fitted, residual = modelfit.smooth_line(x, y2)
+    assert abs(fitted[3] - y[3]) < 0.012 and abs(fitted[4] - y[4]) < 0.012
+    assert 0.01 < residual < 0.02
+
+
+def test_smooth_line_refuses_few_or_falling_levels():
+    with pytest.raises(FitError):
+        modelfit.smooth_line([0.3, 0.4, 0.5, 0.6, 0.7], [1, 2, 3, 4, 5])
+    x = [0.28 + 0.045 * k for k in range(9)]
+    with pytest.raises(FitError):
+        modelfit.smooth_line(x, [5.0 - 3.0 * v for v in x])

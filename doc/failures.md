@@ -411,3 +411,14 @@ from schematic runs (`signoff sim`) at the corner named.
   base chain deck (gain 13, offset 14, 50 ns at tt) tau/T read 0.8223
   against 0.8377 and vb 1.8 mV lower, for 18 % less time (development
   run). Fix: none; the benches keep the default.
+- **Held line levels put 0.53 % FS of INL into the model at ss_cold.**
+  Read 120-160 ns after the clock's start, the nine levels scattered by up
+  to 0.024 ns about a cubic in vb (a mid level still 0.025 ns low at
+  ss_cold, and 40 ns windows differing by 0.01 ns), and 0.03 ns of D_A is
+  0.5 % FS once the calibration maps it back to dt. The model's INL at
+  ss_cold rose to 0.526 % FS over ten seeds (0.36-0.53) where the
+  conversion-read table of the previous stage gave 0.30 (development runs;
+  the TAC table read at 120 or 180 ns after STOP moved it by 0.005). Fix:
+  the model reads its levels from 160 ns and takes a least-squares cubic
+  through them (0.346 % FS at ss_cold, 0.236 at tt, 0.222 at ff_hot with
+  the same tester seeds on the 120 ns tables).
