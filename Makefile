@@ -3,7 +3,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl model convert unit rtl-test signoff test clean crossings plots inl-chain
+.PHONY: setup rtl model convert unit rtl-test signoff signoff-runs test clean crossings plots inl-chain
 
 setup:
 	bash scripts/setup.sh
@@ -35,9 +35,19 @@ rtl-test: setup
 	$(MAKE) -C rtl test cosim-smoke reset-test
 
 signoff: rtl layout model
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@$(MAKE) --no-print-directory signoff-runs
 
-test: unit rtl-test signoff
+# each configuration a target, so that the drawn blocks' short runs go
+# beside the macro's
+signoff-runs: $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
+
+signoff-run-%:
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
+
+# the builds first, then the short tests beside signoff's runs (each
+# target's output is printed whole when it ends)
+test: rtl layout model
+	@$(MAKE) --no-print-directory -j5 -Otarget unit rtl-test signoff-runs
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

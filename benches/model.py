@@ -74,10 +74,10 @@ OSC_DT, OSC_CODE = 26.0, 8
 FULL_SCALE_NS = 48.0
 TESTER_SEEDS = tuple(range(1, 11))
 
-# Chain conversions side by side. Signoff runs eight benches at once, and
-# past about twelve ngspice runs on eight cores each one slows down more
-# than the number of runs grows.
-CHAIN_JOBS = 3
+# Chain decks side by side: the model runs start after the transfer runs
+# and end CI, so their levels go in two rounds and their five conversions
+# in one.
+CHAIN_JOBS = 6
 
 TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50ns_expected",
                   "taut_2ns_expected", "cal_c0_ns", "cal_c1_ns", "cal_c2_ns", "cal_c3_ns",
