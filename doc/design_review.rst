@@ -175,9 +175,9 @@ W5). A finding whose run has not shown its fix yet stands in
        so a clocked line is slower than a single edge. The line run is the
        clocked chain itself.
      - ``model_agreement``: the model, fed by clocked line runs, reads
-       within 0.0056 / 0.0076 / 0.0059 T of the chain at five intervals (CI). The
-       transfer bench's own two-point prediction still misses its budget:
-       ``gap_50ns`` 0.0084 / 0.0188 / -0.0009 T (CI).
+       within 0.0039 / 0.0142 / 0.0082 T of the chain at five intervals, and
+       ``gap_50ns`` is -0.0083 / -0.0045 / -0.0066 T with the search on this
+       die's own chain (CI of d73895b, ``doc/attempts/gap_50ns-2.md``).
    * - T2
      - A two-point rule from code 0 asked for 1.5-1.9x the gain.
      - high
@@ -227,9 +227,9 @@ W5). A finding whose run has not shown its fix yet stands in
        noise in, each point the mean of K = 32 conversions (0.39 / 0.27 /
        0.18 % FS worst over ten seeds at K = 8 / 16 / 32, typical file);
        ``inl`` is the worst over ten fixed seeds.
-     - ``inl`` at K = 16: 0.268 % FS at tt and 0.440 at ss_cold, the worst
-       of ten seeds (development runs of the model bench), which set K to
-       32; every corner at K = 32 in CI.
+     - ``inl`` at K = 32, the worst of ten seeds: 0.235 / 0.348 / 0.217 %
+       FS at tt / ss_cold / ff_hot (CI of d73895b). K = 16 had left 0.440 at
+       ss_cold (development run).
    * - V3
      - Neither ``inl`` nor ``agree`` saw the sampling path, and the
        agreement limit is wider than the INL budget.
@@ -248,9 +248,11 @@ W5). A finding whose run has not shown its fix yet stands in
      - medium
      - vtac(dt) as a table at nine intervals and five codes around the
        trimmed one (a spline in dt, straight in code); the lines as a
-       spline through nine vb levels.
+       spline through a least-squares cubic of nine held vb levels.
      - ``model`` prints the TAC's linearity residual at the trimmed code:
-       1.15 mV, 0.40 % FS at code 13, tt (development run).
+       1.14 / 3.54 / 0.91 mV (0.40 / 1.33 / 0.31 % FS) at tt / ss_cold /
+       ff_hot, and the line levels' largest departure from their cubic,
+       0.015 / 0.024 / 0.018 ns (CI of d73895b).
    * - V5
      - The model took a period's code before the edge's update, started en
        at a random phase, and read sigma 9-21 % over the Bernoulli limit.
@@ -262,18 +264,21 @@ W5). A finding whose run has not shown its fix yet stands in
        apart, not from periods near a multiple of T; no bank change keeps
        every die under 0.0045 T, so none was made.
      - ``model`` prints sigma over the Bernoulli limit and each period's
-       distance to a multiple of T: 1.02 at tt (development run); over the
+       distance to a multiple of T: 0.92 / 1.06 / 1.15 at tt / ss_cold /
+       ff_hot, sigma_25ns 0.00445 T at ff_hot (CI of d73895b); over the
        whole LFSR period 0.96 / 1.09 / 1.17 at tt / ss_cold / ff_hot from
        the schematic periods (``modelfit.sigma_ratio_lfsr``).
    * - V10
      - CI took 87 minutes of its 120.
      - high
      - 50 ps at the converged setting, one conversion a deck read when the
-       hold has settled, fewer ngspice runs at once. The lines' bias settle sets every chain reading, and
-       CI stays over 45 minutes and 300 CPU minutes.
-     - Not met: about 13 CPU hours estimated from the development runs;
-       ``.ci/run`` prints its wall and CPU time and writes
-       ``build/ci_cpu.md``; ``budget_ci_time`` in pending.
+       hold has settled; the searches and the model's line levels on the
+       chain with vb held from a source; the short tests and the drawn
+       blocks' configurations beside the macro's. The lines' bias settle
+       sets every conversion, and CI stays over 45 minutes and 300 CPU
+       minutes.
+     - Not met: 114 minutes and 808 CPU minutes (CI of d73895b,
+       ``doc/ci_cpu.md``); ``budget_ci_time`` in pending.
    * - W1
      - A die trimmed to a low gain code loses its 2 ns margin: the 25 ns
        offset read holds the TAC's gain.

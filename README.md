@@ -42,128 +42,68 @@ flags from the first edges of `cka` and `ckb`, runs the oscillator for
 
 ## Results
 
-The conversion on transistors now counts what it samples, the model is
-calibrated from counts as a tester would calibrate a die, and the chain
-readings were made cheaper. This stage's own run of `.ci/run` did not
-finish in the working session that made it (a development run on a clean
-clone was stopped after 30 minutes, when it was clear that sixteen and more
-ngspice runs at once slowed each to a fifth of a core; the benches now run
-fewer side by side), so the verdict of commit 3e79a19 and later is the one
-CI gives it. The figures below are from development runs of the committed
-benches at single corners, each named; "extracted" means the TAC and the
-buffer from their extracted layouts (Magic, capacitance only), the other
-blocks schematic.
-
-| figure | tt | ss_cold | ff_hot | source and run |
-|---|---|---|---|---|
-| convert: N_Y / N_DCO against tau/T, 64 samples, 25 ns | 21/64 = 0.328 against 0.309 | 18/64 = 0.281 against 0.283 | 19/64 = 0.297 against 0.328 | extracted; `convert` of 52559c6 |
-| convert: ckdco edges counted in the window | 64 | 64 | 64 | same runs |
-| convert: largest phase gap of the counted edges to CK_IN (T) | 0.077 | 0.086 | 0.065 | same runs |
-| convert: power of vdda during the conversion (mW) | 0.527 | (0.361) | (0.855) | same runs |
-| osc_kick: cktau's duty, oscillator on less before (T) | -0.0003 | -0.0003 | -0.0010 | same runs |
-| long conversion, 256 samples | 79/256 = 0.3086 against 0.3086 | | | extracted; `make convert-long`, `doc/convert_long.md` |
-| inl: worst of 10 tester seeds, calibration from counts, K = 16 (% FS) | 0.268 | 0.440 | | model; `model` at tt, `make inl-chain` at ss_cold (K is 32 since) |
-| inl between the calibration points (% FS) | 0.268 | | | same run |
-| model_agreement: 5 intervals at the tester's codes (T) | 0.0065 | | | model against extracted chain; same run |
-| TAC linearity residual at the trimmed code (mV, % FS) | 1.15, 0.40 | | | extracted; same run |
-| sigma_25ns (stretch) and its ratio to the Bernoulli limit | 0.00396 T, 1.02 | | | model; same run |
-| inl_chain: the chain's own INL over the 17 intervals (% FS) | | 0.269 | | extracted; `make inl-chain`, `doc/inl_chain.md` |
-| model_agreement over the same 17 intervals (T) | | 0.0129 | | same run |
-| tau/T with the oscillator running less without, 26 ns | -0.0015 | 0.0008 | | extracted chain; same run |
-| die cases' x(2 ns): low gain code, offset +2.2 ns, -2.2 ns | 0.115, 0.149, 0.153 | | | model; same run |
-
-The model run at tt trimmed to gain / offset codes 13 / 14. The transfer
-bench is the previous stage's: a version with the second offset pass read
-13 / 14 at tt too (0.838 at 50 ns, 0.157 at 2 ns), but lost cktau's edges
-at 50 ns on mismatch sample 1 at every code pair it tried, where the
-previous bench reads the row. The
-model's sigma ratio comes from the 17-bit LFSR, whose new bits tie codes
-about four edges apart: over the whole LFSR period it is 0.96 / 1.09 / 1.17
-at tt / ss_cold / ff_hot for this oscillator's periods, so sigma_25ns
-(stretch) stays near 0.0045 T at ff_hot. The edge numerics are in
-`doc/convergence.md`: at the benches' 50 ps, reltol 5e-4 and trtol 1 the
-largest move of a 2x tightening is 0.0015 T.
-
-CI time is over its budget. A whole-chain conversion costs about 250 ns of
-simulated time, 80 % of it the lines' bias settling after the hold, at
-1.0-1.5 CPU seconds a nanosecond, and the rows need about 110 of them (13
-transfer runs, three model runs of 16, three conversions of 1.5 us).
-From the development runs that is about 13 CPU hours, or about an hour and
-a half on 8 cores, against the 45-minute and 300-CPU-minute budget;
-`.ci/run` prints its wall and CPU time and writes `build/ci_cpu.md`, CPU
-minutes by bench and corner. A faster line bias is left to the lines'
-rework, which resizes the same devices for matching (`signoff/pending`,
-`budget_ci_time`).
-
-### The last complete CI run
-
 The figures below are from one run of `.ci/run` on a clean clone of commit
-7795123 (2026-12-21, 8 cores, empty HOME), before this stage changed the
-transfer, model and convert benches. It passed: `signoff run` gave SIGNOFF
-PASS on `signoff/buffer.toml` and `signoff/tac.toml` (the drawn blocks, DRC
-and LVS clean, the planted layout fault caught) and SIGNOFF OPEN on
-`signoff/daprsa.toml`, where 31 of 33 rows were met and the two that were
-not (gap_50ns and events_nostop_bound) are listed in `signoff/pending`; its
-three planted faults (two in circuits, one in the logic) were caught. The
-run took 87 minutes. "Extracted" means that the TAC and the buffer are
-simulated from their extracted layouts (Magic, capacitance only) while the
-other blocks are schematic. "Model" means the real-number model in
-`model/`, parameterised at each corner by the block runs of the same `model`
-bench. The logic rows come from Verilator, Icarus and the stock ORFS flow on
-sky130_fd_sc_hd.
+d73895b (2026-12-21, 8 cores, empty HOME). `signoff run` gave SIGNOFF PASS
+on `signoff/buffer.toml` and `signoff/tac.toml` (the drawn blocks, DRC and
+LVS clean, the planted layout fault caught) and SIGNOFF OPEN on
+`signoff/daprsa.toml`, where
+32 of 34 rows were met and the two that were not (events_nostop_bound, and
+inl_chain, which CI does not measure) are listed in `signoff/pending`; its
+three planted faults were caught. "Extracted" means that the TAC and the
+buffer are simulated from their extracted layouts (Magic, capacitance only)
+while the other blocks are schematic. "Model" means the real-number model
+in `model/`, parameterised at each corner by the block runs of the same
+`model` bench. The logic rows come from Verilator, Icarus and the stock ORFS
+flow on sky130_fd_sc_hd. Commits after d73895b change how CI schedules its
+runs and the documents, not the decks.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.857 (13 / 15) | 0.869 (20 / 17) | 0.843 (10 / 14) | extracted TAC, buffer |
-| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.172 | 0.286 | 0.120 | extracted TAC, buffer |
-| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.800-0.884 |  |  | extracted TAC, buffer |
-| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.142-0.186 |  |  | extracted TAC, buffer |
-| droop: hold droop over 300 us at 105 C (mV) | <= 5 | 0.93 | 0.84 | 1.10 | extracted TAC, buffer |
-| buffer_pm: phase margin, real load (deg) | >= 55 | 84.2 | 87.4 | 81.6 | extracted buffer |
-| osc_span: period span over 16 codes (ns) | >= 10 | 18.5 | 22.8 | 16.2 | schematic |
-| osc_startup: first full edge after en (ns) | <= 100 | 23.3 | 29.0 | 20.2 | schematic |
-| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns (T) | <= 0.2 | 0.152 | 0.108 | 0.124 | extracted TAC, buffer |
-| power of vdda during a conversion (mW) | <= 1.1 (tt) | 0.527 | (0.361) | (0.854) | extracted TAC, buffer |
-| inl: after calibration, 17 intervals (% FS) | <= 0.5 | 0.06434 | 0.05966 | 0.0768 | model |
-| model_agreement: \|tau/T model - chain\|, 5 intervals (T) | <= 0.02 | 0.0056 | 0.0076 | 0.0059 | model against extracted chain |
-| sigma_25ns (stretch): sigma of N_Y/N_DCO, 2^14 samples (T) | <= 0.0045 | 0.004268 | 0.004244 | 0.004727 | model |
-| logic_bench: failures of the bench around the model | 0 | 0 |  |  | logic |
-| logic_reset: unknown outputs after reset | 0 | 0 |  |  | logic |
-| flow_violations: after routing | 0 | 0 |  |  | logic |
-| setup / hold slack, slow corner (ns) | >= 0 | 0.259 / 0.290 |  |  | logic |
-| setup / hold slack, fast corner (ns) | >= 0 | 0.821 / 0.099 |  |  | logic |
+| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.853 (13 / 15) | 0.844 (19 / 17) | 0.840 (10 / 14) | extracted |
+| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.118 | extracted |
+| taut_50ns_mismatch, 10 seeds at tt (gain codes 11-13) | 0.80-0.90 | 0.830-0.856 |  |  | extracted |
+| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.157-0.181 |  |  | extracted |
+| gap_50ns: verified tau/T less the search's prediction (T) | +-0.01 | -0.0083 | -0.0045 | -0.0066 | extracted |
+| convert: N_Y / N_DCO against tau/T, 64 samples at 25 ns (T) | <= 0.2 | 21/64, 0.0195 off | 18/64 | 19/64, 0.0313 off | extracted |
+| power of the analog blocks at 100 MHz (mW) | <= 1.1 | 0.527 | (0.361) | (0.855) | extracted |
+| inl: worst of 10 tester seeds, calibration from counts, K = 32 (% FS) | <= 0.5 | 0.235 | 0.348 | 0.217 | model |
+| model_agreement: 5 intervals at the tester's codes (T) | <= 0.02 | 0.0039 | 0.0142 | 0.0082 | model against extracted chain |
+| TAC linearity residual at the trimmed code (mV, % FS) | | 1.14, 0.40 | 3.54, 1.33 | 0.91, 0.31 | extracted |
+| line levels' largest departure from their cubic (ns) | | 0.015 | 0.024 | 0.018 | schematic lines |
+| sigma_25ns (stretch) and its ratio to the Bernoulli limit | <= 0.0045 T | 0.00356, 0.92 | 0.00413, 1.06 | 0.00445, 1.15 | model |
+| osc_kick: cktau's duty, oscillator on less before (T) | +-0.002 | -0.0003 .. -0.0010 over the corners | | | extracted |
+| tau/T with the oscillator running less without, 26 ns (T) | | -0.0015 | 0.0008 | -0.0008 | extracted chain |
+| droop over 300 us at 105 C (mV) | <= 5 | 0.84-1.10 over the corners | | | extracted |
+| events_nostop_bound: vtac on a missing STOP, code 12 (V) | <= 0.75 | 0.78 | 0.922 | 0.724 | extracted (pending) |
 
-The project's own rows in the same run:
+Every other row of `signoff/daprsa.toml` was met in the same run: buffer
+phase margin 81.6-87.4 degrees, oscillator span 16.2-22.8 ns and start-up
+20-29 ns, osc_t_min 6.29 ns at ff_hot, osc_mean_hot 14.6 ns, the range
+flags at every corner, events_recover 0.064 mV, sampler_hold 2.9 mV,
+sampling_conv_hot 239.5 us, the logic bench and reset test, and the flow
+with setup / hold slack 0.259 / 0.290 ns slow and 0.821 / 0.099 ns fast.
+The stretch row droop_1mv is missed at ff_hot (1.10 mV). `make convert-long`
+read 79/256 = 0.3086 against 0.3086 at tt (`doc/convert_long.md`), and
+`make inl-chain CORNER=ss_cold` gave the chain's own INL as 0.269 % FS on an
+earlier commit (`doc/inl_chain.md`).
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| trim_centred: gain code (10 seeds at tt) | 6-25 | 13 (11-13) | 20 | 10 |
-| gap_50ns: verified tau/T less the line run's prediction (T) | +-0.01 | 0.0084 | 0.0188 | -0.0009 |
-| osc_mean_hot: mean period at 105 C (ns) | <= 18 |  |  | 14.6 |
-| osc_t_min: shortest period (ns) | >= 6 | 6.90 | 8.79 | 6.29 |
-| osc_kick: cktau's duty, oscillator on less before (T) | +-0.002 | -0.0007 | -0.0004 | -0.0005 |
-| events_recover: vb after each error event (mV) | <= 1 | 0.0642 | 0.056 | 0.062 |
-| events_nostop_bound: vtac on a missing STOP, code 12 (V) | <= 0.75 | 0.78 | 0.922 | 0.724 |
-| sampler_hold: Q with its clock low for 1 us (V) | <= 0.1 | 0.00243 | 0.00117 | 0.00294 |
-| range_flags: flags on transistors | 1 | 1 | 1 | 1 |
-| sampling_conv_hot: 2^14 samples at 105 C (us) | <= 300 |  |  | 239.5 |
+The transfer bench fits this die's vb on a TAC deck, reads the line offset
+and a high point on the whole chain with vb held from a source, and then
+verifies the chosen codes with 2 and 50 ns conversions. The model bench
+reads the line pair the same way at nine held levels and takes a
+least-squares cubic through them, because 0.03 ns of scatter in D_A is
+0.5 % FS once the calibration maps it back to dt. The edge numerics are in
+`doc/convergence.md`.
 
-The model's tester, from pins and counts only, trims each corner to gain /
-offset codes 13 / 15, 20 / 16 and 10 / 14 (tt, ss_cold, ff_hot), within one
-offset code of the transistor search, and its three die cases (a best gain code of 4, and line offsets of
-+2.2 and -2.2 ns) trim into 0.80-0.90 at every corner. A conversion of 2^14
-samples takes 269 / 336 / 240 us. The stretch rows are printed and gate
-nothing: sigma_25ns is missed at ff_hot (0.0047 T, the Bernoulli limit being
-0.0039 T) and droop_1mv at ff_hot (1.10 mV). The logic bench keeps two
-listed misses (55 and 60 ns expected over-range where tau stays below T).
-A transfer run took 1419-1535 CPU seconds, a model run 3666-3966. Other
-figures: the line pair's sigma(D_A - D_B) is 0.38 ns over 10 seeds at equal
-control (`make pair`); the edge numerics' convergence is in
-`doc/convergence.md`, the corner crossings in `doc/crossings.md`, each
-design failure in `doc/failures.md`, each recorded attempt at an unmet row
-in `doc/attempts/`, and every review finding in `doc/design_review.rst`.
-Commits after 7795123 add tests, documents and plots, and share the TAC deck
-between two benches without changing the deck they write.
+CI time is over its budget. The run took 114 minutes and 808 CPU minutes
+against 45 minutes and 300 (`doc/ci_cpu.md`). A chain reading is
+set by the lines' bias: line A's vp settles with about 18 ns and a 28 ns
+tail after the hold, so a conversion is 200-285 ns of simulated time at
+about 1.25 CPU seconds a nanosecond, and the rows' own conversions (26
+transfer, 15 model, three of 1.5 us) come to about 300 CPU minutes before
+any search or block run. A faster line bias belongs to the lines' rework
+(`signoff/pending`, `budget_ci_time`); CI now runs its short tests and the
+drawn blocks' configurations beside the macro's.
 
 ## Use
 

@@ -188,30 +188,28 @@ The sampler and the logic take the digital supply and are not included.
 ## Specification rows
 
 The tables below come from one run of `.ci/run` on a clean clone of
-commit 7795123 (2026-12-21), before the transfer, model and convert benches
-were changed to count sampled edges, calibrate from counts and read each
-chain conversion in a deck of its own; the README gives those benches'
-figures from development runs of the later commits. The run was: `signoff run signoff/daprsa.toml` and the
+commit d73895b (2026-12-21): `signoff run signoff/daprsa.toml` and the
 configurations of the drawn TAC and buffer. The source column says whether a
 figure is the schematic's, the extracted layout's (TAC and buffer drawn, the
 rest schematic), the model's, or the logic's. The 2 ns and 50 ns points are
-read on the whole chain at the converged setting of `doc/convergence.md`.
+read on whole-chain conversions at the converged setting of
+`doc/convergence.md`.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.857 (13 / 15) | 0.869 (20 / 17) | 0.843 (10 / 14) | extracted TAC, buffer |
-| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.172 | 0.286 | 0.120 | extracted TAC, buffer |
-| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.800-0.884 |  |  | extracted TAC, buffer |
-| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.142-0.186 |  |  | extracted TAC, buffer |
-| droop: hold droop over 300 us at 105 C (mV) | <= 5 | 0.93 | 0.84 | 1.10 | extracted TAC, buffer |
-| buffer_pm: phase margin, real load (deg) | >= 55 | 84.2 | 87.4 | 81.6 | extracted buffer |
-| osc_span: period span over 16 codes (ns) | >= 10 | 18.5 | 22.8 | 16.2 | schematic |
-| osc_startup: first full edge after en (ns) | <= 100 | 23.3 | 29.0 | 20.2 | schematic |
-| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns (T) | <= 0.2 | 0.152 | 0.108 | 0.124 | extracted TAC, buffer |
-| power of vdda during a conversion (mW) | <= 1.1 (tt) | 0.527 | (0.361) | (0.854) | extracted TAC, buffer |
-| inl: after calibration, 17 intervals (% FS) | <= 0.5 | 0.06434 | 0.05966 | 0.0768 | model |
-| model_agreement: \|tau/T model - chain\|, 5 intervals (T) | <= 0.02 | 0.0056 | 0.0076 | 0.0059 | model against extracted chain |
-| sigma_25ns (stretch): sigma of N_Y/N_DCO, 2^14 samples (T) | <= 0.0045 | 0.004268 | 0.004244 | 0.004727 | model |
+| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.853 (13 / 15) | 0.844 (19 / 17) | 0.840 (10 / 14) | extracted TAC, buffer |
+| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.118 | extracted TAC, buffer |
+| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.830-0.856 |  |  | extracted TAC, buffer |
+| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.157-0.181 |  |  | extracted TAC, buffer |
+| droop: hold droop over 300 us at 105 C (mV) | <= 5 | 0.84-1.10 over the corners |  |  | extracted TAC, buffer |
+| buffer_pm: phase margin, real load (deg) | >= 55 | 81.6-87.4 over the corners |  |  | extracted buffer |
+| osc_span: period span over 16 codes (ns) | >= 10 | 16.2-22.8 over the corners |  |  | schematic |
+| osc_startup: first full edge after en (ns) | <= 100 | 20.2-29.0 over the corners |  |  | schematic |
+| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns (T) | <= 0.2 | 0.0195 | 0.0013-0.0313 over the corners |  | extracted TAC, buffer |
+| power of vdda during a conversion (mW) | <= 1.1 (tt) | 0.527 | (0.361) | (0.855) | extracted TAC, buffer |
+| inl: after calibration from counts, worst of 10 seeds, 17 intervals (% FS) | <= 0.5 | 0.235 | 0.348 | 0.217 | model |
+| model_agreement: \|tau/T model - chain\|, 5 intervals (T) | <= 0.02 | 0.0039 | 0.0142 | 0.0082 | model against extracted chain |
+| sigma_25ns (stretch): sigma of N_Y/N_DCO, 2^14 samples (T) | <= 0.0045 | 0.00356 | 0.00413 | 0.00445 | model |
 | logic_bench: failures of the bench around the model | 0 | 0 |  |  | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 |  |  | logic |
 | flow_violations: after routing | 0 | 0 |  |  | logic |
@@ -222,27 +220,24 @@ The model's figures at each corner, from the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain / offset code found by the tester | 13 / 15 | 20 / 16 | 10 / 14 |
-| tau/T at 2 ns, expected count | 0.174 | 0.281 | 0.118 |
-| calibration residual at the nine points (% FS) | 0.058 | 0.047 | 0.071 |
-| line gain K_DL (ns/V) | 24.9 | 22.6 | 24.4 |
-| curvature D(vb) / D(vref), vb at the top of the line runs | 1.37 (0.64 V) | 1.30 (0.63 V) | 1.37 (0.64 V) |
+| gain / offset code found by the tester | 13 / 14 | 22 / 9 | 10 / 15 |
+| TAC residual from a straight line at the trimmed code (mV) | 1.14 | 3.54 | 0.91 |
+| line levels' largest departure from their cubic (ns) | 0.015 | 0.024 | 0.018 |
 | conversion time of 2^14 samples (us) | 269 | 336 | 240 |
-| sigma at 25 ns, 2^14 samples, against the Bernoulli limit (T) | 0.0043 / 0.0039 | 0.0042 / 0.0039 | 0.0047 / 0.0039 |
+| sigma at 25 ns over the Bernoulli limit | 0.92 | 1.06 | 1.15 |
 | die cases (best code 4, offsets of +2.2 and -2.2 ns) | pass | pass | pass |
 
 The oscillator's period jitter in the model is an estimate from `.noise`
 of its unit current (0.026-0.034 ns rms a period), because ngspice's devices
-are silent in transient. In the run above the model's TAC took I_T as
-affine in the code; it now carries vtac(dt) as a table at nine intervals
-and five codes around the trimmed one, so the trim DAC's groups and the
-ramp's curvature (1.15 mV, 0.40 % FS of residual from a straight line at
-code 13, tt) enter the model.
+are silent in transient. The model's TAC is vtac(dt) as a table at nine
+intervals and five codes around the trimmed one, so the trim DAC's groups
+and the ramp's curvature enter the model.
 
 ## Curves
 
-Made by `make plots` (`scripts/plots.py`) from the same CI run's bench
-folders.
+Made by `make plots` (`scripts/plots.py`) from the bench folders of the CI
+run of commit 7795123, whose model calibrated on noise-free readings and took
+the TAC as affine in the code; they have not been remade from the run above.
 
 Transfer before and after calibration (model, every corner):
 

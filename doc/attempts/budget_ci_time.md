@@ -1,0 +1,47 @@
+# budget_ci_time: CI within 45 minutes on 8 cores and 300 CPU minutes
+
+## Attempt 1: 50 ps, one conversion a deck, fewer runs at once
+
+What was changed: the chain decks went from a 25 ps to a 50 ps largest step
+(within the convergence budget, `doc/convergence.md`), every chain reading
+became a conversion of its own read once the hold had settled, and the
+model bench ran three decks at a time.
+
+What it gave: the model bench grew to sixteen chain conversions a corner
+(about 110 CPU minutes each), and CI of commit e1bbff1 was stopped at its
+120 minutes inside `signoff run signoff/daprsa.toml`.
+
+## Attempt 2: line runs with vb held from a source
+
+What was changed: the transfer bench's search and the model's nine line
+levels read the whole chain with vb held from a source, whose operating
+point already has the lines' bias at that vb (100-160 ns a reading instead
+of a 250 ns conversion); every deck of a mismatch sample draws the same die;
+the model's TAC deck reads 120 ns after STOP instead of 180.
+
+What it gave: 114 minutes of wall time and 808 CPU minutes in CI of commit d73895b
+(`doc/ci_cpu.md`): 13 transfer runs of 1110-1280 CPU seconds, three model
+runs of 6116-6739, three convert runs of about 50 minutes' wall each and three
+flags runs of about 27. The model runs started behind the transfer runs and
+ended the spec check with six cores idle.
+
+## Attempt 3: the short tests and configurations side by side
+
+What was changed: `make test` builds first and then runs the Python tests,
+the logic's tests and each signoff configuration as parallel make targets;
+the model bench runs six chain decks at a time, so its levels take two
+rounds and its conversions one. The deck texts are unchanged.
+
+What it gave: not measured in a full CI run in the session that made it
+(commit a152ba2); the CI run of the submission gives its time.
+
+## Where the time goes
+
+A conversion on the chain is 200-285 ns of simulated time at about 1.25 CPU
+seconds a nanosecond, because the 60 line stages switch somewhere in every
+nanosecond. The rows' own conversions (2 and 50 ns at 13 transfer runs, 5
+intervals at 3 model corners, three 64-sample conversions of 1.5 us) come to
+about 300 CPU minutes before any search, block run or planted fault. Most of
+each conversion is line A's bias settling after the hold (vp at about 18 ns
+with a 28 ns tail, 0.1 % at 156 ns), so the budget needs a faster line bias,
+which belongs to the lines' rework.
