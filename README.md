@@ -115,8 +115,9 @@ Verilog, Verilator, Yosys, OpenROAD with its flow scripts under
 
     make convert    # one conversion at typical: 25 ns, 64 samples;
                     # prints N_Y/N_DCO against tau/T
-    make test       # the short tests, the logic's tests, the layouts and the
-                    # model, then signoff run on every configuration in signoff/
+    make test       # builds the logic, the layouts and the model, then runs
+                    # the short tests and the logic's tests beside signoff run
+                    # on every configuration in signoff/
 
 `signoff` is the project's sign-off tool and the project needs it: it runs
 the benches at every corner and holds each figure to the specification's
