@@ -74,10 +74,11 @@ OSC_DT, OSC_CODE = 26.0, 8
 FULL_SCALE_NS = 48.0
 TESTER_SEEDS = tuple(range(1, 11))
 
-# Chain decks side by side: the model runs start after the transfer runs
-# and end CI, so their levels go in two rounds and their five conversions
-# in one.
-CHAIN_JOBS = 6
+# Chain decks side by side. Signoff counts this bench as one of its eight
+# runs at once, so every deck more oversubscribes the cores: at six (three
+# model runs beside the convert, flags and events decks) the runs around
+# them slowed past their time-outs in CI.
+CHAIN_JOBS = 3
 
 TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50ns_expected",
                   "taut_2ns_expected", "cal_c0_ns", "cal_c1_ns", "cal_c2_ns", "cal_c3_ns",

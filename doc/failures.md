@@ -422,3 +422,13 @@ from schematic runs (`signoff sim`) at the corner named.
   the model reads its levels from 160 ns and takes a least-squares cubic
   through them (0.346 % FS at ss_cold, 0.236 at tt, 0.222 at ff_hot with
   the same tester seeds on the 120 ns tables).
+- **CI of the stage's submission ended SIGNOFF FAIL on the spec check.**
+  With the model's chain decks six at a time (a152ba2), three model runs
+  put eighteen ngspice processes beside the convert, flags and events
+  decks, which signoff counts as one core each, on eight cores; the
+  submission's CI ended after 6789 s with `failed: spec`, and the tail that
+  CI kept does not name the row. The flags decks took 25-29 minutes against
+  a 60-minute time-out with three model decks a run in the CI run of
+  d73895b, so a run slowed past its time-out is the likely cause; it was
+  not reproduced here. Fix: three decks a model run again, as in the run
+  of d73895b that ended SIGNOFF OPEN with only listed rows.

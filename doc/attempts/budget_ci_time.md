@@ -35,6 +35,24 @@ rounds and its conversions one. The deck texts are unchanged.
 What it gave: not measured in a full CI run in the session that made it
 (commit a152ba2); the CI run of the submission gives its time.
 
+## Attempt 4: fewer instances a line, three model decks at a time
+
+What was changed: the submission of attempt 3 ended SIGNOFF FAIL on the
+spec check after 6789 s of CI (doc/failures.md): six model decks a run
+oversubscribed the cores, so the model runs went back to three decks at a
+time. Each line's parallel units (the 4 x 4 nfet arrays at vbn, the 7 x 7
+nfet diode, the trim DAC's 16 diode units and 31 bit units) became one
+instance each with the simulator's multiplier m and the kit's mismatch
+multiplier mult: the same devices, 107 fewer instances a line. Two more
+levers were measured and dropped: a largest step of 100 or 200 ps made a
+held-level deck slower, not faster (292 and 293 s against 268 s at 50 ps,
+development runs at tt), and moved its reading by 0.0024 T.
+
+What it gave: a held-level deck at tt took 218 s against 268 s (-19 %,
+the same reading within 0.001 T); a transfer run at tt 1088-1107 CPU
+seconds against 1110-1280 (development run of the transfer bench at tt
+with its 10 mismatch samples). CI: see below.
+
 ## Where the time goes
 
 A conversion on the chain is 200-285 ns of simulated time at about 1.25 CPU
