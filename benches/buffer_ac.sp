@@ -82,7 +82,9 @@ if nbad = 0
 else
   echo "loop gain did not cross 0 dB at $&nbad operating points"
 end
-* CPU seconds of the analyses, for the CI budget table
+* the analyses' wall time, and ngspice's own process line from /proc, whose
+* user and system clock ticks give its CPU time (scripts/cpu_table.py)
 rusage time
+shell cat /proc/$$/stat
 .endc
 .end

@@ -185,7 +185,9 @@ echo "ev3_ns = $&ev3_ns"
 echo "ev4_ns = $&ev4_ns"
 echo "ev_order = $&ev_order"
 wrdata convert_wave.txt v(cktau) v(done) v(ckdco)
-* CPU seconds of the analyses, for the CI budget table
+* the analyses' wall time, and ngspice's own process line from /proc, whose
+* user and system clock ticks give its CPU time (scripts/cpu_table.py)
 rusage time
+shell cat /proc/$$/stat
 .endc
 .end

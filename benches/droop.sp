@@ -68,7 +68,9 @@ echo "droop_2ns_mv = $&d2"
 echo "droop_50ns_mv = $&d50"
 echo "armwait_mv = $&dw"
 echo "droop_mv = $&dmax"
-* CPU seconds of the analyses, for the CI budget table
+* the analyses' wall time, and ngspice's own process line from /proc, whose
+* user and system clock ticks give its CPU time (scripts/cpu_table.py)
 rusage time
+shell cat /proc/$$/stat
 .endc
 .end

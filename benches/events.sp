@@ -181,7 +181,9 @@ echo "q_hold_err_v = $&qerr"
 echo "q_hold_err1_v = $&qe1"
 echo "q_hold_err0_v = $&qe0"
 echo "found = $&found"
-* CPU seconds of the analyses, for the CI budget table
+* the analyses' wall time, and ngspice's own process line from /proc, whose
+* user and system clock ticks give its CPU time (scripts/cpu_table.py)
 rusage time
+shell cat /proc/$$/stat
 .endc
 .end

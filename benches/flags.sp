@@ -146,7 +146,9 @@ echo "flag_25ns_after = $&fl_25b"
 echo "vtac_80ns_v = $&vt80"
 echo "flags_ok = $&flags_ok"
 echo "found = $&found"
-* CPU seconds of the analyses, for the CI budget table
+* the analyses' wall time, and ngspice's own process line from /proc, whose
+* user and system clock ticks give its CPU time (scripts/cpu_table.py)
 rusage time
+shell cat /proc/$$/stat
 .endc
 .end

@@ -307,7 +307,9 @@ echo "runt_high_ns = $&runt"
 echo "tog_short_ns = $&tshort"
 echo "tog_long_ns = $&tlong"
 echo "found = $&found"
-* CPU seconds of the analyses, for the CI budget table
+* the analyses' wall time, and ngspice's own process line from /proc, whose
+* user and system clock ticks give its CPU time (scripts/cpu_table.py)
 rusage time
+shell cat /proc/$$/stat
 .endc
 .end

@@ -70,7 +70,9 @@ if ok > 0
 else
   echo "tac_k: START/STOP edges or the charge were not seen"
 end
-* CPU seconds of the analyses, for the CI budget table
+* the analyses' wall time, and ngspice's own process line from /proc, whose
+* user and system clock ticks give its CPU time (scripts/cpu_table.py)
 rusage time
+shell cat /proc/$$/stat
 .endc
 .end

@@ -6,7 +6,12 @@ import re
 import sys
 from collections import defaultdict
 
-DECK_CPU = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+# A deck prints ngspice's own line of /proc/PID/stat at its end: after the
+# name and state come ppid and nine more fields, then utime and stime in
+# clock ticks. ngspice's "Total analysis time" is the run's wall time, which
+# reads high on a loaded machine, so it is not used.
+DECK_STAT = re.compile(r"^\d+ \(ngspice\) \S (.*)$", re.M)
+UTIME, STIME = 10, 11
 COMMAND_CPU = re.compile(r"^cpu_s = (\S+)\s*$", re.M)
 
 
@@ -14,9 +19,23 @@ class TableError(Exception):
     """A run folder without its CPU figure, or none at all."""
 
 
+def deck_cpu(text, path, hz=None):
+    """CPU seconds (user and system) of the one ngspice process of a deck's log."""
+    found = DECK_STAT.findall(text)
+    if len(found) != 1:
+        raise TableError(f"{path}: {len(found)} lines of ngspice's /proc stat, expected one "
+                         "(the deck needs 'shell cat /proc/$$/stat')")
+    fields = found[0].split()
+    if len(fields) <= STIME:
+        raise TableError(f"{path}: ngspice's /proc stat line is cut short")
+    hz = hz or os.sysconf("SC_CLK_TCK")
+    return (int(fields[UTIME]) + int(fields[STIME])) / hz
+
+
 def run_cpu(folder):
-    """CPU seconds of one run folder: the sum of ngspice's analysis times in
-    run.log for a deck, the bench's own cpu_s in command.log for a command."""
+    """CPU seconds of one run folder: ngspice's own CPU time from its /proc
+    stat line in run.log for a deck, the bench's own cpu_s in command.log for
+    a command."""
     command = os.path.join(folder, "command.log")
     deck = os.path.join(folder, "run.log")
     if os.path.exists(command):
@@ -25,10 +44,7 @@ def run_cpu(folder):
             raise TableError(f"{command}: {len(found)} lines of cpu_s, expected one")
         return float(found[0])
     if os.path.exists(deck):
-        found = DECK_CPU.findall(open(deck, errors="replace").read())
-        if not found:
-            raise TableError(f"{deck}: no analysis time (the deck needs rusage time)")
-        return sum(float(x) for x in found)
+        return deck_cpu(open(deck, errors="replace").read(), deck)
     return None
 
 
