@@ -432,3 +432,15 @@ from schematic runs (`signoff sim`) at the corner named.
   d73895b, so a run slowed past its time-out is the likely cause; it was
   not reproduced here. Fix: three decks a model run again, as in the run
   of d73895b that ended SIGNOFF OPEN with only listed rows.
+- **A mismatch sample's line A drops CK_IN pulses from vb 0.50 V.** With
+  the lines' parallel units written as m instances (5f8b49b) the fixed
+  seeds draw other dice, and on mismatch sample 8 at tt line A loses CK_IN
+  once its bias has settled: at held vb 0.50 V cka's high time grows from
+  6.3 ns period by period until a low phase vanishes (no cka edge after
+  152 ns), and the 50 ns conversion at gain code 13 (vb 0.575 V) has no
+  clean reading (development runs on that sample's netlist). The stage's
+  rise and fall delays go as its timing C over a low starving current, so
+  the restorers' random threshold offsets widen or narrow the pulse most
+  where line A is slowest. The other nine samples converted (0.829-0.855 at
+  50 ns). Fix: none yet; the three mismatch rows are listed, and the
+  stage's pulse width at low current is the lines' rework (V12).
