@@ -8,6 +8,10 @@ export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export TMPDIR=/tmp
 export NUM_CORES=2
+# ORFS runs as a make of its own, not as jobs of the caller's: under the -j
+# that `make test` passes down in MAKEFLAGS it stopped with "No rule to make
+# target .../2_1_floorplan.sdc"
+unset MAKEFLAGS MFLAGS MAKELEVEL
 
 mkdir -p "$work"
 cd "$work"

@@ -423,15 +423,19 @@ from schematic runs (`signoff sim`) at the corner named.
   through them (0.346 % FS at ss_cold, 0.236 at tt, 0.222 at ff_hot with
   the same tester seeds on the 120 ns tables).
 - **CI of the stage's submission ended SIGNOFF FAIL on the spec check.**
-  With the model's chain decks six at a time (a152ba2), three model runs
-  put eighteen ngspice processes beside the convert, flags and events
-  decks, which signoff counts as one core each, on eight cores; the
-  submission's CI ended after 6789 s with `failed: spec`, and the tail that
-  CI kept does not name the row. The flags decks took 25-29 minutes against
-  a 60-minute time-out with three model decks a run in the CI run of
-  d73895b, so a run slowed past its time-out is the likely cause; it was
-  not reproduced here. Fix: three decks a model run again, as in the run
-  of d73895b that ended SIGNOFF OPEN with only listed rows.
+  The submission's CI (b0bec48 and 78f2161) ended after 6789 s with
+  `failed: spec`, and the tail that CI kept does not name the row. A run
+  of `.ci/run` here on a clean clone of 4322d22 ended the same way, and its
+  log names the flow bench: since a152ba2 `make test` runs its targets
+  with -j5, the ORFS make that `flow/run.sh` starts inherited that -j in
+  MAKEFLAGS and stopped with "No rule to make target
+  .../2_1_floorplan.sdc", so the flow's five rows had no value. The same
+  bench run under `MAKEFLAGS=" -j5 -Otarget"` fails the same way on that
+  commit and routes with the fix (development runs). Fix: `flow/run.sh`
+  unsets MAKEFLAGS, MFLAGS and MAKELEVEL before ORFS. The model's chain
+  decks also went back from six at a time to three (5f8b49b), because six
+  put eighteen ngspice processes beside the deck runs that signoff counts
+  as one core each.
 - **A mismatch sample's line A drops CK_IN pulses from vb 0.50 V.** With
   the lines' parallel units written as m instances (5f8b49b) the fixed
   seeds draw other dice, and on mismatch sample 8 at tt line A loses CK_IN
