@@ -276,9 +276,12 @@ W5). A finding whose run has not shown its fix yet stands in
        chain with vb held from a source; the short tests and the drawn
        blocks' configurations beside the macro's. The lines' bias settle
        sets every conversion, and CI stays over 45 minutes and 300 CPU
-       minutes.
-     - Not met: 114 minutes and 808 CPU minutes (CI of d73895b,
-       ``doc/ci_cpu.md``); ``budget_ci_time`` in pending.
+       minutes. Each line's parallel units as one instance with m and
+       mult; the model's decks three at a time.
+     - Not met: 84 minutes and 633 CPU minutes (CI of c035272,
+       ``doc/ci_cpu.md``), after 114 and 808 for d73895b; the lines'
+       parallel units as m instances took a fifth off a chain deck.
+       ``budget_ci_time`` in pending.
    * - W1
      - A die trimmed to a low gain code loses its 2 ns margin: the 25 ns
        offset read holds the TAC's gain.

@@ -43,38 +43,40 @@ flags from the first edges of `cka` and `ckb`, runs the oscillator for
 ## Results
 
 The figures below are from one run of `.ci/run` on a clean clone of commit
-d73895b (2026-12-21, 8 cores, empty HOME). `signoff run` gave SIGNOFF PASS
+c035272 (2026-12-22, 8 cores, empty HOME). `signoff run` gave SIGNOFF PASS
 on `signoff/buffer.toml` and `signoff/tac.toml` (the drawn blocks, DRC and
 LVS clean, the planted layout fault caught) and SIGNOFF OPEN on
-`signoff/daprsa.toml`, where
-32 of 34 rows were met and the two that were not (events_nostop_bound, and
-inl_chain, which CI does not measure) are listed in `signoff/pending`; its
-three planted faults were caught. "Extracted" means that the TAC and the
+`signoff/daprsa.toml`, where 29 of 34 rows were met and the five that were
+not are listed in `signoff/pending`: events_nostop_bound; inl_chain, which
+CI does not measure; and the three mismatch rows, which have no value at
+mismatch sample 8, where line A drops CK_IN pulses from vb 0.50 V (the
+other nine samples are in the table). Its three planted faults were
+caught. "Extracted" means that the TAC and the
 buffer are simulated from their extracted layouts (Magic, capacitance only)
 while the other blocks are schematic. "Model" means the real-number model
 in `model/`, parameterised at each corner by the block runs of the same
 `model` bench. The logic rows come from Verilator, Icarus and the stock ORFS
-flow on sky130_fd_sc_hd. Commits after d73895b change how CI schedules its
-runs and the documents, not the decks.
+flow on sky130_fd_sc_hd. Commits after c035272 change the documents and
+`signoff/pending` only.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.853 (13 / 15) | 0.844 (19 / 17) | 0.840 (10 / 14) | extracted |
-| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.118 | extracted |
-| taut_50ns_mismatch, 10 seeds at tt (gain codes 11-13) | 0.80-0.90 | 0.830-0.856 |  |  | extracted |
-| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.157-0.181 |  |  | extracted |
-| gap_50ns: verified tau/T less the search's prediction (T) | +-0.01 | -0.0083 | -0.0045 | -0.0066 | extracted |
-| convert: N_Y / N_DCO against tau/T, 64 samples at 25 ns (T) | <= 0.2 | 21/64, 0.0195 off | 18/64 | 19/64, 0.0313 off | extracted |
+| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.854 (13 / 15) | 0.843 (19 / 17) | 0.839 (10 / 14) | extracted |
+| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.121 | extracted |
+| taut_50ns_mismatch, 10 seeds at tt (gain codes 12-14; sample 8 no value, pending) | 0.80-0.90 | 0.829-0.855 over 9 |  |  | extracted |
+| taut_2ns_mismatch, 10 seeds at tt (sample 8 no value, pending) | >= 0.05 | 0.158-0.191 over 9 |  |  | extracted |
+| gap_50ns: verified tau/T less the search's prediction (T) | +-0.01 | -0.0056 | -0.0060 | -0.0065 | extracted |
+| convert: N_Y / N_DCO against tau/T, 64 samples at 25 ns (T) | <= 0.2 | 21/64, 0.0196 off | 18/64, 0.0012 off | 19/64, 0.0310 off | extracted |
 | power of the analog blocks at 100 MHz (mW) | <= 1.1 | 0.527 | (0.361) | (0.855) | extracted |
-| inl: worst of 10 tester seeds, calibration from counts, K = 32 (% FS) | <= 0.5 | 0.235 | 0.348 | 0.217 | model |
-| model_agreement: 5 intervals at the tester's codes (T) | <= 0.02 | 0.0039 | 0.0142 | 0.0082 | model against extracted chain |
+| inl: worst of 10 tester seeds, calibration from counts, K = 32 (% FS) | <= 0.5 | 0.236 | 0.344 | 0.227 | model |
+| model_agreement: 5 intervals at the tester's codes (T) | <= 0.02 | 0.0042 | 0.0137 | 0.0087 | model against extracted chain |
 | TAC linearity residual at the trimmed code (mV, % FS) | | 1.14, 0.40 | 3.54, 1.33 | 0.91, 0.31 | extracted |
-| line levels' largest departure from their cubic (ns) | | 0.015 | 0.024 | 0.018 | schematic lines |
-| sigma_25ns (stretch) and its ratio to the Bernoulli limit | <= 0.0045 T | 0.00356, 0.92 | 0.00413, 1.06 | 0.00445, 1.15 | model |
-| osc_kick: cktau's duty, oscillator on less before (T) | +-0.002 | -0.0003 .. -0.0010 over the corners | | | extracted |
-| tau/T with the oscillator running less without, 26 ns (T) | | -0.0015 | 0.0008 | -0.0008 | extracted chain |
-| droop over 300 us at 105 C (mV) | <= 5 | 0.84-1.10 over the corners | | | extracted |
-| events_nostop_bound: vtac on a missing STOP, code 12 (V) | <= 0.75 | 0.78 | 0.922 | 0.724 | extracted (pending) |
+| line levels' largest departure from their cubic (ns) | | 0.018 | 0.024 | 0.008 | schematic lines |
+| sigma_25ns (stretch) and its ratio to the Bernoulli limit | <= 0.0045 T | 0.00360, 0.92 | 0.00413, 1.06 | 0.00444, 1.14 | model |
+| osc_kick: cktau's duty, oscillator on less before (T) | +-0.002 | -0.0002 | -0.0003 | -0.0012 | extracted |
+| tau/T with the oscillator running less without, 26 ns (T) | | -0.0019 | 0.0005 | -0.0002 | extracted chain |
+| droop over 300 us at 105 C (mV) | <= 5 | 0.93 | 0.84 | 1.10 | extracted |
+| events_nostop_bound: vtac on a missing STOP, code 12 (V) | <= 0.75 | 0.780 | 0.922 | 0.724 | extracted (pending) |
 
 Every other row of `signoff/daprsa.toml` was met in the same run: buffer
 phase margin 81.6-87.4 degrees, oscillator span 16.2-22.8 ns and start-up
@@ -95,15 +97,13 @@ least-squares cubic through them, because 0.03 ns of scatter in D_A is
 0.5 % FS once the calibration maps it back to dt. The edge numerics are in
 `doc/convergence.md`.
 
-CI time is over its budget. The run took 114 minutes and 808 CPU minutes
-against 45 minutes and 300 (`doc/ci_cpu.md`). A chain reading is
-set by the lines' bias: line A's vp settles with about 18 ns and a 28 ns
-tail after the hold, so a conversion is 200-285 ns of simulated time at
-about 1.25 CPU seconds a nanosecond, and the rows' own conversions (26
-transfer, 15 model, three of 1.5 us) come to about 300 CPU minutes before
-any search or block run. A faster line bias belongs to the lines' rework
-(`signoff/pending`, `budget_ci_time`); CI now runs its short tests and the
-drawn blocks' configurations beside the macro's.
+CI time is over its budget. The run took 84 minutes and 633 CPU minutes
+against 45 minutes and 300 (`doc/ci_cpu.md`). A chain reading is set by
+the lines' bias: line A's vp settles with about 18 ns and a 28 ns tail
+after the hold or the clock's start, so a reading needs 120-180 ns of
+simulated time at about 1.1 CPU seconds a nanosecond, and the benches on
+the chain took 584 of the table's 613 CPU minutes. A faster line bias
+belongs to the lines' rework (`signoff/pending`, `budget_ci_time`).
 
 ## Use
 

@@ -188,7 +188,7 @@ The sampler and the logic take the digital supply and are not included.
 ## Specification rows
 
 The tables below come from one run of `.ci/run` on a clean clone of
-commit d73895b (2026-12-21): `signoff run signoff/daprsa.toml` and the
+commit c035272 (2026-12-22): `signoff run signoff/daprsa.toml` and the
 configurations of the drawn TAC and buffer. The source column says whether a
 figure is the schematic's, the extracted layout's (TAC and buffer drawn, the
 rest schematic), the model's, or the logic's. The 2 ns and 50 ns points are
@@ -197,19 +197,19 @@ read on whole-chain conversions at the converged setting of
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.853 (13 / 15) | 0.844 (19 / 17) | 0.840 (10 / 14) | extracted TAC, buffer |
-| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.118 | extracted TAC, buffer |
-| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.830-0.856 |  |  | extracted TAC, buffer |
-| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.157-0.181 |  |  | extracted TAC, buffer |
+| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.854 (13 / 15) | 0.843 (19 / 17) | 0.839 (10 / 14) | extracted TAC, buffer |
+| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.121 | extracted TAC, buffer |
+| taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.829-0.855 over 9; sample 8 no value (line A drops CK_IN from vb 0.50 V) |  |  | extracted TAC, buffer |
+| taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.158-0.191 over 9; sample 8 no value |  |  | extracted TAC, buffer |
 | droop: hold droop over 300 us at 105 C (mV) | <= 5 | 0.84-1.10 over the corners |  |  | extracted TAC, buffer |
 | buffer_pm: phase margin, real load (deg) | >= 55 | 81.6-87.4 over the corners |  |  | extracted buffer |
 | osc_span: period span over 16 codes (ns) | >= 10 | 16.2-22.8 over the corners |  |  | schematic |
 | osc_startup: first full edge after en (ns) | <= 100 | 20.2-29.0 over the corners |  |  | schematic |
-| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns (T) | <= 0.2 | 0.0195 | 0.0013-0.0313 over the corners |  | extracted TAC, buffer |
+| convert: \|N_Y/N_DCO - tau/T\|, 64 samples, 25 ns (T) | <= 0.2 | 0.0196 | 0.0012-0.0310 over the corners |  | extracted TAC, buffer |
 | power of vdda during a conversion (mW) | <= 1.1 (tt) | 0.527 | (0.361) | (0.855) | extracted TAC, buffer |
-| inl: after calibration from counts, worst of 10 seeds, 17 intervals (% FS) | <= 0.5 | 0.235 | 0.348 | 0.217 | model |
-| model_agreement: \|tau/T model - chain\|, 5 intervals (T) | <= 0.02 | 0.0039 | 0.0142 | 0.0082 | model against extracted chain |
-| sigma_25ns (stretch): sigma of N_Y/N_DCO, 2^14 samples (T) | <= 0.0045 | 0.00356 | 0.00413 | 0.00445 | model |
+| inl: after calibration from counts, worst of 10 seeds, 17 intervals (% FS) | <= 0.5 | 0.236 | 0.344 | 0.227 | model |
+| model_agreement: \|tau/T model - chain\|, 5 intervals (T) | <= 0.02 | 0.0042 | 0.0137 | 0.0087 | model against extracted chain |
+| sigma_25ns (stretch): sigma of N_Y/N_DCO, 2^14 samples (T) | <= 0.0045 | 0.00360 | 0.00413 | 0.00444 | model |
 | logic_bench: failures of the bench around the model | 0 | 0 |  |  | logic |
 | logic_reset: unknown outputs after reset | 0 | 0 |  |  | logic |
 | flow_violations: after routing | 0 | 0 |  |  | logic |
@@ -222,9 +222,9 @@ The model's figures at each corner, from the same run:
 |---|---|---|---|
 | gain / offset code found by the tester | 13 / 14 | 22 / 9 | 10 / 15 |
 | TAC residual from a straight line at the trimmed code (mV) | 1.14 | 3.54 | 0.91 |
-| line levels' largest departure from their cubic (ns) | 0.015 | 0.024 | 0.018 |
+| line levels' largest departure from their cubic (ns) | 0.018 | 0.024 | 0.008 |
 | conversion time of 2^14 samples (us) | 269 | 336 | 240 |
-| sigma at 25 ns over the Bernoulli limit | 0.92 | 1.06 | 1.15 |
+| sigma at 25 ns over the Bernoulli limit | 0.92 | 1.06 | 1.14 |
 | die cases (best code 4, offsets of +2.2 and -2.2 ns) | pass | pass | pass |
 
 The oscillator's period jitter in the model is an estimate from `.noise`

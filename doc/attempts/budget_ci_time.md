@@ -51,7 +51,11 @@ development runs at tt), and moved its reading by 0.0024 T.
 What it gave: a held-level deck at tt took 218 s against 268 s (-19 %,
 the same reading within 0.001 T); a transfer run at tt 1088-1107 CPU
 seconds against 1110-1280 (development run of the transfer bench at tt
-with its 10 mismatch samples). CI: see below.
+with its 10 mismatch samples, beside the unit tests). CI of c035272 on a
+clean clone: 84 minutes of wall time and 633 CPU minutes, against 114 and
+808 for d73895b (`doc/ci_cpu.md`): transfer runs of 874-954 CPU seconds,
+model runs of 5096-5509, convert decks of 25.8-30.2 CPU minutes and flags
+decks of 12.4-13.9. Still over 45 minutes and 300 CPU minutes.
 
 ## Where the time goes
 
