@@ -75,9 +75,8 @@ FULL_SCALE_NS = 48.0
 TESTER_SEEDS = tuple(range(1, 11))
 
 # Chain decks side by side. Signoff counts this bench as one of its eight
-# runs at once, so every deck more oversubscribes the cores: at six (three
-# model runs beside the convert, flags and events decks) the runs around
-# them slowed past their time-outs in CI.
+# runs at once, so every deck more oversubscribes the cores: six a run put
+# eighteen ngspice processes beside the convert, flags and events decks.
 CHAIN_JOBS = 3
 
 TESTER_FIGURES = ("otrim_code", "trim_code", "pred_code", "taut_50ns", "taut_50ns_expected",

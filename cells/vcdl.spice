@@ -29,16 +29,16 @@ Cw_out out vssa 0.5f $ estimated wire load
 .subckt vcdl in out vctrl vref vbn otrim0 otrim1 otrim2 otrim3 otrim4 vdda vssa
 * --- bias from vbn -----------------------------------------------------------
 * The devices that set I_dp are built from the bias unit's L and W/L, so
-* they copy its current over corners, with many times its area for
-* matching. The nfets at vbn (XMB1, XMK) are 4 x 4 units of w=2 l=2, a
-* quarter of the mismatch: four equal strings of four in series, written
-* as one string with m=4. Parallel units are one instance with m (the
-* simulator's multiplier) and mult (the kit's mismatch, 1/sqrt(mult) of a
-* unit's): the same devices, with a fifth of the line's instances to
-* evaluate at every time step. A single w=6 l=6 nfet sank 12.3 uA at tt where
-* the unit sinks 9.7 uA (narrow-width effect). The pfets (XMB2, XMS1, XMS2)
-* are strings of six l=2 units, each six times the unit's width, within 4 %
-* of 6 x 6 arrays of the unit over corners.
+* they copy its current over corners, with many times its area for matching.
+* The nfets at vbn (XMB1, XMK) are 4 x 4 units of w=2 l=2, a quarter of the
+* mismatch: four equal strings of four in series, written as one string with
+* m=4. Parallel units are one instance with m (the simulator's multiplier)
+* and mult (the kit's mismatch, 1/sqrt(mult) of a unit's): the same devices,
+* with a fifth of the line's instances to evaluate at every time step. A
+* single w=6 l=6 nfet sank 12.3 uA at tt where the unit sinks 9.7 uA
+* (narrow-width effect). The pfets (XMB2, XMS1, XMS2) are strings of six l=2
+* units, each six times the unit's width, within 4 % of 6 x 6 arrays of the
+* unit over corners.
 * pb: about 9 uA into the pfet diode (the stacks' body effect)
 XMB1_0 pb vbn mb1_1 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 XMB1_1 mb1_1 vbn mb1_2 vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
@@ -105,11 +105,11 @@ XMDP vp vp vdda vdda sky130_fd_pr__pfet_01v8 w=59 l=2.1 ad=17.1 as=17.1 pd=118.6
 * starving current follows the swing and 1/R, and the curvature
 * D(0.7)/D(vref) holds over corners. Its length sets that curvature.
 XR3 vp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=740
-* nfet side: a long pfet copy of I_dp (132 um2) into an nfet diode of
-* 7 strings of 7 stage starver units in series (one string with m=7). A single long nfet diode
-* gave the stages 0.12 to 0.24 of its current over corners (short nfets
-* have a higher threshold); the units hold that ratio within 2 % with
-* 49 units' area.
+* nfet side: a long pfet copy of I_dp (132 um2) into an nfet diode of 7
+* strings of 7 stage starver units in series (one string with m=7). A single
+* long nfet diode gave the stages 0.12 to 0.24 of its current over corners
+* (short nfets have a higher threshold); the units hold that ratio within
+* 2 % with 49 units' area.
 XMCP vn vp vdda vdda sky130_fd_pr__pfet_01v8 w=47 l=2.8 ad=13.6 as=13.6 pd=94.58 ps=94.58
 XMDN_0 vn vn mdn_1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=7 m=7
 XMDN_1 mdn_1 vn mdn_2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=7 m=7
@@ -122,11 +122,11 @@ Cw_vn vn vssa 20f $ estimated wire load
 Cw_vp vp vssa 20f $ estimated wire load
 
 * --- offset trim ----------------------------------------------------------------
-* I_trim = code x I_lsb, sunk from vp: a higher code gives more current and a
-* shorter delay, and mid-code 16 is part of the nominal I_dp. XMTR sources
-* 16 I_lsb from pb into 16 nfet unit diodes (m=16), and bit k switches
-* 2^k units (m=2^k) onto vp. XMTR's length sets the step. The units run in weak inversion
-* near 40 nA, w=1 l=4 for matching.
+* I_trim = code x I_lsb, sunk from vp: a higher code gives more current and
+* a shorter delay, and mid-code 16 is part of the nominal I_dp. XMTR
+* sources 16 I_lsb from pb into 16 nfet unit diodes (m=16), and bit k
+* switches 2^k units (m=2^k) onto vp. XMTR's length sets the step. The
+* units run in weak inversion near 40 nA, w=1 l=4 for matching.
 XMTR vt pb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=9.9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTD vt vt vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 Cw_vt vt vssa 5f $ estimated wire load

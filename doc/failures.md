@@ -442,9 +442,10 @@ from schematic runs (`signoff sim`) at the corner named.
   once its bias has settled: at held vb 0.50 V cka's high time grows from
   6.3 ns period by period until a low phase vanishes (no cka edge after
   152 ns), and the 50 ns conversion at gain code 13 (vb 0.575 V) has no
-  clean reading (development runs on that sample's netlist). The stage's
-  rise and fall delays go as its timing C over a low starving current, so
-  the restorers' random threshold offsets widen or narrow the pulse most
-  where line A is slowest. The other nine samples converted (0.829-0.855 at
+  clean reading (development runs on that sample's netlist). A likely
+  cause, not shown by a run: the stage's rise and fall delays go as its
+  timing C over a low starving current, so the stages' random offsets
+  widen or narrow the pulse most where line A is slowest; only cktau, vb,
+  cka and ckb were saved. The other nine samples converted (0.829-0.855 at
   50 ns). Fix: none yet; the three mismatch rows are listed, and the
   stage's pulse width at low current is the lines' rework (V12).

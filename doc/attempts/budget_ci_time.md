@@ -38,9 +38,9 @@ What it gave: not measured in a full CI run in the session that made it
 ## Attempt 4: fewer instances a line, three model decks at a time
 
 What was changed: the submission of attempt 3 ended SIGNOFF FAIL on the
-spec check after 6789 s of CI (doc/failures.md): six model decks a run
-oversubscribed the cores, so the model runs went back to three decks at a
-time. Each line's parallel units (the 4 x 4 nfet arrays at vbn, the 7 x 7
+spec check after 6789 s of CI, most likely on the flow bench under the
+inherited -j (doc/failures.md). Six model decks a run also oversubscribed
+the cores, so the model runs went back to three decks at a time. Each line's parallel units (the 4 x 4 nfet arrays at vbn, the 7 x 7
 nfet diode, the trim DAC's 16 diode units and 31 bit units) became one
 instance each with the simulator's multiplier m and the kit's mismatch
 multiplier mult: the same devices, 107 fewer instances a line. Two more
