@@ -12,7 +12,8 @@ xth 0 0 0 vdda vdda hi sky130_fd_sc_hd__inv_1
 xtl vdda 0 0 vdda vdda lo sky130_fd_sc_hd__inv_1
 * TAC control: 100 ps edges into kit inverters (the sources are inverted)
 * Cycles of 500 ns: arm rises 200 ns before START (the re-arm time: vb
-* slews back from up to 0.8 V at about 5 V/us) and falls at +50 ns, START at
+* slews back at about 5 V/us from up to 0.8 V, an interval of up to
+* 80 ns) and falls at +50 ns, START at
 * +100 ns, STOP at +125 ns in a clean conversion, vb read at +375 ns.
 *   cycle  0  first conversion      cycle  1  reference, clean after clean
 *   cycle  2  START alone           cycle  4  STOP at +80 ns, START at +100

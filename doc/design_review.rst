@@ -66,10 +66,12 @@ W5). A finding whose run has not shown its fix yet stands in
        logic from the first edges after CK_IN is launched into the empty
        lines. No voltage clamp: a device that goes from negligible leakage
        to all of I_T between 0.70 and 0.75 V is not available.
-     - ``events`` bench at every corner (CI): every event followed by a
-       clean conversion within 0.07 mV; the 0.75 V bound on a
-       missing STOP is not met (0.92 V at ss_cold). ``range_flags``
-       row on transistors and the logic bench's flag cases (CI).
+     - ``events`` bench at every corner, gain code 12 (CI): every event
+       followed by a clean conversion within 0.07 mV; the 0.75 V bound on
+       a missing STOP is not met (0.92 V at ss_cold), and at the higher
+       codes an ss_cold die trims to, the next conversion reads long
+       (not in the bench). ``range_flags`` row on transistors and the
+       logic bench's flag cases (CI).
    * - R7
      - An armed wait of 1 ms at 105 C moved C_H by up to 16 mV.
      - high

@@ -61,8 +61,8 @@ flow on sky130_fd_sc_hd. Commits after c035272 change the documents and
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.854 (13 / 15) | 0.843 (19 / 17) | 0.839 (10 / 14) | extracted |
-| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.121 | extracted |
+| taut_50ns: tau/T at 50 ns after trim at that corner (gain / offset code, first two trim steps) | 0.80-0.90 | 0.854 (13 / 15) | 0.843 (19 / 17) | 0.839 (10 / 14) | extracted |
+| taut_2ns: tau/T at 2 ns after trim at that corner (codes of the row above, first two trim steps) | >= 0.05 | 0.171 | 0.281 | 0.121 | extracted |
 | taut_50ns_mismatch, 10 seeds at tt (gain codes 12-14; sample 8 no value, pending) | 0.80-0.90 | 0.829-0.855 over 9 |  |  | extracted |
 | taut_2ns_mismatch, 10 seeds at tt (sample 8 no value, pending) | >= 0.05 | 0.158-0.191 over 9 |  |  | extracted |
 | gap_50ns: verified tau/T less the search's prediction (T) | +-0.01 | -0.0056 | -0.0060 | -0.0065 | extracted |
@@ -126,15 +126,24 @@ Only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`, the one list of what is not met or
 not built yet. `.ci/run` runs `make test` and prints that list.
 
-Trimming a part takes two static codes, searched in this order: the offset
+A part is trimmed and calibrated at the supply and temperature at which it
+will convert. The gain that the trim corrects moves with supply and
+temperature (the codes found at the three corners differ, table above) and
+nothing on the die tracks it: codes and coefficients found at 25 C and
+1.8 V and then held fail the 50 ns row at ss_cold and ff_hot, so a part
+whose supply or temperature moves is trimmed and calibrated again there.
+Trimming takes two static codes, searched in this order: the offset
 of line B (`otrim0..4`, mid-code 16) so that a 25 ns interval at gain code 0
 reads tau/T = 0.30, then the TAC's gain (`trim0..4`) so that 50 ns reads
 0.85, then (on the tester) the offset again at that gain code so that
 14 ns reads 0.30, and the gain again within 4 codes. A cubic through nine calibration intervals,
 each the mean of 32 conversions of 2^14 samples, then turns N_Y/N_DCO into
 dt. START must come at least 200 ns after `arm` rises, so that vb has
-returned to vref after an interval of up to 80 ns or a missing STOP. The
-datasheet gives the pins, registers and the tester's sequence.
+returned to vref after an interval of up to 80 ns. After a missing STOP
+vtac can exceed 0.8 V (row events_nostop_bound), and at ss_cold, at the
+gain codes that a die trims to there, vb has not returned in 200 ns, so the
+conversion that follows reads long. The datasheet gives the pins, registers
+and the tester's sequence.
 
 Other targets: `make convert-long` runs the typical conversion with 256
 samples (about two hours of one core); `make inl-chain CORNER=ss_cold` reads

@@ -56,11 +56,19 @@ span, so an interval somewhat longer than 50 ns can still read valid. The
 host can reject those by their dt estimate.
 
 Arm must be held for 200 ns before a START: the buffer slews back from up to
-0.8 V at about 5 V/us.
+0.8 V at about 5 V/us. After a missing STOP vtac can reach 0.92 V (ss_cold,
+gain code 12, extracted TAC and buffer, CI run below), and at ss_cold, at
+the gain codes that a die trims to there, the conversion that follows reads
+long.
 
 ### Trim and calibration on the tester
 
-Each die is trimmed and calibrated once, from pins and counts only:
+Each die is trimmed and calibrated from pins and counts only, at the supply
+and temperature at which it will convert. The gain that the trim corrects
+moves with supply and temperature and nothing on the die tracks it: codes
+and coefficients found at 25 C and 1.8 V and then held fail the 50 ns row
+(tau/T 0.85 +- 0.05) at ss_cold and ff_hot, so a part whose supply or
+temperature moves is trimmed and calibrated again there. The sequence:
 
 1. Offset: at gain code 0 and a 25 ns interval (tau/T near 0.3, far from
    both wraps), the offset code is binary-searched MSB first on 2^14-sample
@@ -197,8 +205,8 @@ read on whole-chain conversions at the converged setting of
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| taut_50ns: tau/T at 50 ns after trim (gain / offset code) | 0.80-0.90 | 0.854 (13 / 15) | 0.843 (19 / 17) | 0.839 (10 / 14) | extracted TAC, buffer |
-| taut_2ns: tau/T at 2 ns after trim | >= 0.05 | 0.171 | 0.281 | 0.121 | extracted TAC, buffer |
+| taut_50ns: tau/T at 50 ns after trim at that corner (gain / offset code, first two trim steps) | 0.80-0.90 | 0.854 (13 / 15) | 0.843 (19 / 17) | 0.839 (10 / 14) | extracted TAC, buffer |
+| taut_2ns: tau/T at 2 ns after trim at that corner (codes of the row above, first two trim steps) | >= 0.05 | 0.171 | 0.281 | 0.121 | extracted TAC, buffer |
 | taut_50ns_mismatch, 10 seeds at tt | 0.80-0.90 | 0.829-0.855 over 9; sample 8 no value (line A drops CK_IN from vb 0.50 V) |  |  | extracted TAC, buffer |
 | taut_2ns_mismatch, 10 seeds at tt | >= 0.05 | 0.158-0.191 over 9; sample 8 no value |  |  | extracted TAC, buffer |
 | droop: hold droop over 300 us at 105 C (mV) | <= 5 | 0.84-1.10 over the corners |  |  | extracted TAC, buffer |
@@ -220,7 +228,7 @@ The model's figures at each corner, from the same run:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain / offset code found by the tester | 13 / 14 | 22 / 9 | 10 / 15 |
+| gain / offset code found by the tester (all four steps, at that corner) | 13 / 14 | 22 / 9 | 10 / 15 |
 | TAC residual from a straight line at the trimmed code (mV) | 1.14 | 3.54 | 0.91 |
 | line levels' largest departure from their cubic (ns) | 0.018 | 0.024 | 0.008 |
 | conversion time of 2^14 samples (us) | 269 | 336 | 240 |

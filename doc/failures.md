@@ -179,6 +179,15 @@ from schematic runs (`signoff sim`) at the corner named.
   which waits at vb while armed, shared that charge with C_H. Fix: a
   re-arm time of 200 ns before START, an operating condition of the macro;
   the same case then reads 0.03 mV.
+- **After a missing STOP at ss_cold the next conversion reads long.** The
+  200 ns re-arm was sized and shown at gain code 12, where the events bench
+  runs at every corner and a missing STOP leaves vtac at 0.92 V at ss_cold
+  (CI of c035272, extracted). An ss_cold die trims to a higher gain code,
+  where the time-out leaves vtac higher still: vb has not returned to vref
+  by START, and the current source's node, parked at vb on the dump side
+  until START, brings that charge into C_H. Cause: the unbounded
+  missing-STOP charge (events_nostop_bound). Fix: none yet; the README and
+  the datasheet no longer say that the re-arm covers a missing STOP.
 
 - **transfer read the offset step across the trim's whole range.** The
   first two-trim run read the offset step between codes 16 and 31 and
