@@ -56,8 +56,9 @@ buffer are simulated from their extracted layouts (Magic, capacitance only)
 while the other blocks are schematic. "Model" means the real-number model
 in `model/`, parameterised at each corner by the block runs of the same
 `model` bench. The logic rows come from Verilator, Icarus and the stock ORFS
-flow on sky130_fd_sc_hd. Commits after c035272 change the documents and
-`signoff/pending` only.
+flow on sky130_fd_sc_hd. Commits after c035272 change the documents,
+comments and `signoff/pending` only; a run of `.ci/run` on a clean clone of
+cd627fe gave the same verdicts and worst figures.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -97,13 +98,16 @@ least-squares cubic through them, because 0.03 ns of scatter in D_A is
 0.5 % FS once the calibration maps it back to dt. The edge numerics are in
 `doc/convergence.md`.
 
-CI time is over its budget. The run took 84 minutes and 633 CPU minutes
-against 45 minutes and 300 (`doc/ci_cpu.md`). A chain reading is set by
-the lines' bias: line A's vp settles with about 18 ns and a 28 ns tail
-after the hold or the clock's start, so a reading needs 120-180 ns of
-simulated time at about 1.1 CPU seconds a nanosecond, and the benches on
-the chain took 584 of the table's 613 CPU minutes. A faster line bias
-belongs to the lines' rework (`signoff/pending`, `budget_ci_time`).
+CI time depends on the machine, and the budget is not held on every one.
+The run of c035272 took 84 minutes and 633 CPU minutes against 45 minutes
+and 300; a run of cd627fe, with the same benches and the same figures on
+another machine of the same kind, took 35 minutes and 257 CPU minutes
+(`doc/ci_cpu.md`). A chain reading is set by the lines' bias: line A's vp
+settles with about 18 ns and a 28 ns tail after the hold or the clock's
+start, so a reading needs 120-180 ns of simulated time (about 1.1 CPU
+seconds a nanosecond in the run of c035272), and the benches on the chain
+took 584 of that run's 613 tabled CPU minutes. A faster line bias belongs
+to the lines' rework (`signoff/pending`, `budget_ci_time`).
 
 ## Use
 
