@@ -100,8 +100,9 @@ least-squares cubic through them, because 0.03 ns of scatter in D_A is
 
 CI time depends on the machine, and the budget is not held on every one.
 The run of c035272 took 84 minutes and 633 CPU minutes against 45 minutes
-and 300; a run of cd627fe, with the same benches and the same figures on
-another machine of the same kind, took 35 minutes and 257 CPU minutes
+and 300; a run of cd627fe, with the same benches and the same figures,
+made in another session on another machine, took 35 minutes and 257 CPU
+minutes
 (`doc/ci_cpu.md`). A chain reading is set by the lines' bias: line A's vp
 settles with about 18 ns and a 28 ns tail after the hold or the clock's
 start, so a reading needs 120-180 ns of simulated time (about 1.1 CPU

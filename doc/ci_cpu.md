@@ -14,11 +14,13 @@ comments and `signoff/pending` only.
     cd627fe  CI time: 2118.538 s wall, 15287.870 s user, 144.315 s system
     c035272  CI time: 5055.497 s wall, 37775.778 s user, 211.710 s system
 
-The two runs were made on two machines of the same kind. Every bench
-took 2.0 to 3.4 times less CPU in the run of cd627fe than in that of
-c035272, and the four largest (model, transfer, convert, flags) 2.3 to 2.9
-times (tables below), so the difference lies in the machines, not in the
-work. The first run is within the budget of 45 minutes and 300 CPU
+The two runs were made in different sessions, each on the machine it had
+(8 cores, KVM, for cd627fe; the other machine's processor was not
+recorded). Every bench took 2.0 to 3.4 times less CPU in the run of
+cd627fe than in that of c035272, and the four largest (model, transfer,
+convert, flags) 2.3 to 2.9 times (tables below), with the same figures, so
+the difference lies in the machine each ran on, its speed or its load, not
+in the work. The first run is within the budget of 45 minutes and 300 CPU
 minutes, the second is not, and the project's own CI of 7a47a9a (the same
 benches again) passed in 5321 s of wall time: the budget holds only on a
 machine as fast as the first (`signoff/pending`, `budget_ci_time`).
